@@ -1,0 +1,34 @@
+hrr50: Consharm with the LO attenuated towards 50 mVpp, four tones
+.include $ROOT/spice/consharm.spice
+
+* DEVICE UNDER TEST
+xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn a0 a1 a2 a3 a4 0 0 cmp consharm
+
+* SUPPLY
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.1
+
+.include $ROOT/benches/include/phases.inc
+
+.include $ROOT/benches/include/rf4.inc
+.include $ROOT/benches/include/ifload.inc
+
+* ATTENUATOR CODE
+* Code 31, the most attenuation the attenuator has.
+va0 a0 0 {vdd}
+va1 a1 0 {vdd}
+va2 a2 0 {vdd}
+va3 a3 0 {vdd}
+va4 a4 0 {vdd}
+
+.control
+save v(ifp) v(ifn) v(xdut.gp) v(xdut.gn) v(rfp) v(rfn)
+tran 10p 0.71u 0 10p
+let ifd = v(ifp) - v(ifn)
+let lod = v(xdut.gp) - v(xdut.gn)
+let rfd = v(rfp) - v(rfn)
+set wr_singlescale
+set wr_vecnames
+wrdata hrr50.dat ifd lod rfd
+.endc
+.end

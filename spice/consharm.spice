@@ -1,0 +1,51 @@
+.subckt consharm vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn att0 att1 att2 att3 att4
++ det_rst strobe cmp
+
+* LO GENERATION
+xinterp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lip lin lqp lqn vss chm_interp
+
+* I PATH
+xlpfi lip lin p1p p1n p2p p2n gp gn vss chm_lpf
+xatti p1p p1n p2p p2n b0 b1 b2 b3 b4 vdd vss chm_atten
+
+* Q PATH
+* The Q outputs carry the I outputs' loads so that all eight phases see the same
+* impedance. Its gates end in a copy of the quad and detector gate load.
+xlpfq lqp lqn q1p q1n q2p q2n gqp gqn vss chm_lpf
+xattq q1p q1n q2p q2n b0 b1 b2 b3 b4 vdd vss chm_atten
+xcgqp gqp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xcgqn gqn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
+xrgqp gqp vg vss sky130_fd_pr__res_high_po w=1.41 l=25
+xrgqn gqn vg vss sky130_fd_pr__res_high_po w=1.41 l=25
+
+* REFERENCE TAPS
+xrefi lip lin vg rp rn vss chm_reftap
+xrefq lqp lqn vg rqp rqn vss chm_reftap
+
+* MIXER AND BIAS
+xmixer rfp rfn gp gn ifp ifn vrf vg itail ibleed vdd vss chm_mixer
+xbias vdd vss itail ibleed vg vrf idet chm_bias
+
+* CALIBRATION
+xdet gp gn rp rn rst pk ref idet vdd vss chm_peakdet
+xcomp pk ref stb q qb vdd vss chm_comp
+
+* LOGIC INTERFACE
+xbuf0 att0 vss vss vdd vdd b0 sky130_fd_sc_hd__buf_2
+xbuf1 att1 vss vss vdd vdd b1 sky130_fd_sc_hd__buf_2
+xbuf2 att2 vss vss vdd vdd b2 sky130_fd_sc_hd__buf_2
+xbuf3 att3 vss vss vdd vdd b3 sky130_fd_sc_hd__buf_2
+xbuf4 att4 vss vss vdd vdd b4 sky130_fd_sc_hd__buf_2
+xbufr det_rst vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
+xbufs strobe vss vss vdd vdd stb sky130_fd_sc_hd__buf_2
+xinvc qb vss vss vdd vdd cmp sky130_fd_sc_hd__inv_1
+
+* WIRE ESTIMATES
+cwb0 b0 vss 10f
+cwb1 b1 vss 10f
+cwb2 b2 vss 10f
+cwb3 b3 vss 10f
+cwb4 b4 vss 10f
+cwrst rst vss 10f
+cwstb stb vss 10f
+.ends consharm

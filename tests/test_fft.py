@@ -1,0 +1,124 @@
+import math
+import os
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+
+import fft  # noqa: E402
+
+SCRIPT = os.path.join(HERE, "..", "benches", "fft.py")
+
+
+def write_waves(path, ifd, lod, rfd, stop=2.4e-6, step=5e-12):
+    time = np.arange(0.0, stop, step)
+    columns = [time, ifd(time), lod(time), rfd(time)]
+    with open(path, "w") as handle:
+        handle.write(" time ifd lod rfd\n")
+        np.savetxt(handle, np.column_stack(columns), fmt="%.12e")
+
+
+def tones(pairs):
+    return lambda t: sum(a * np.cos(2 * math.pi * f * t + 0.3) for f, a in pairs)
+
+
+def run(folder, bench="chain"):
+    result = subprocess.run([sys.executable, SCRIPT, bench], env={**os.environ, "SIGNOFF_DIR": str(folder)},
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, value = line.split(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def chain_case(folder, hrr, lo_peak=0.05, desired=0.01, rf=0.02, rolloff=0.5):
+    ifd = tones([(5e6, desired)] + [(fft.HARMONIC_IF_HZ[n], desired * 10 ** (-hrr[n] / 20)) for n in (3, 5, 7)])
+    write_waves(os.path.join(folder, "chain.dat"), ifd, tones([(200e6, lo_peak)]),
+                tones([(205e6, rf), (1420e6, rf * rolloff)]))
+
+
+def test_known_answer(tmp_path):
+    chain_case(tmp_path, {3: 41.0, 5: 35.0, 7: 38.0})
+    code, figures, _ = run(tmp_path)
+    assert code == 0
+    assert figures["hrr3_db"] == pytest.approx(41.0, abs=0.05)
+    assert figures["hrr5_db"] == pytest.approx(35.0, abs=0.05)
+    assert figures["hrr7_db"] == pytest.approx(38.0, abs=0.05)
+    assert figures["lo_amp_mvpp"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.5), abs=0.02)
+    assert figures["rf_rolloff_db"] == pytest.approx(20 * math.log10(0.5), abs=0.02)
+    assert figures["lo_amp_uncal_mvpp"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["noise_floor_db"] < -100
+
+
+def test_weaker_harmonic_gives_positive_rejection(tmp_path):
+    chain_case(tmp_path, {3: -6.0, 5: 30.0, 7: 30.0})
+    _, figures, _ = run(tmp_path)
+    assert figures["hrr3_db"] == pytest.approx(-6.0, abs=0.05)
+    assert figures["hrr_min_db"] == pytest.approx(-6.0, abs=0.05)
+
+
+@pytest.mark.parametrize("hrr, worst", [
+    ({3: 31.0, 5: 36.0, 7: 44.0}, 31.0),
+    ({3: 44.0, 5: 36.0, 7: 31.0}, 31.0),
+    ({3: 40.0, 5: 29.5, 7: 40.5}, 29.5),
+])
+def test_worst_of_unequal_values(tmp_path, hrr, worst):
+    chain_case(tmp_path, hrr)
+    _, figures, _ = run(tmp_path)
+    assert figures["hrr_min_db"] == pytest.approx(worst, abs=0.05)
+    assert figures["hrr_min_uncal_db"] == pytest.approx(worst, abs=0.05)
+
+
+def test_iip3_known_answer(tmp_path):
+    # Fundamentals 10 mV, third-order products 0.1 mV: 40 dB apart, so IIP3 is Pin + 20 dB.
+    ifd = tones([(6e6, 0.01), (10e6, 0.011), (2e6, 0.0001), (14e6, 0.00009)])
+    write_waves(os.path.join(tmp_path, "iip3.dat"), ifd, tones([(200e6, 0.05)]), tones([(206e6, 0.01)]))
+    code, figures, _ = run(tmp_path, "iip3")
+    assert code == 0
+    assert figures["iip3_dbm"] == pytest.approx(-20.0 + 20.0, abs=0.05)
+
+
+def test_missing_file_fails(tmp_path):
+    code, figures, message = run(tmp_path)
+    assert code != 0 and not figures and "no waveform file" in message
+
+
+def test_garbled_line_fails(tmp_path):
+    chain_case(tmp_path, {3: 40.0, 5: 40.0, 7: 40.0})
+    path = os.path.join(tmp_path, "chain.dat")
+    with open(path) as handle:
+        lines = handle.readlines()
+    lines[1000] = lines[1000].replace("e", "x", 1)
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+    code, figures, _ = run(tmp_path)
+    assert code != 0 and not figures
+
+
+def test_wrong_header_fails(tmp_path):
+    chain_case(tmp_path, {3: 40.0, 5: 40.0, 7: 40.0})
+    path = os.path.join(tmp_path, "chain.dat")
+    with open(path) as handle:
+        text = handle.read().replace("lod", "vgs", 1)
+    with open(path, "w") as handle:
+        handle.write(text)
+    code, _, message = run(tmp_path)
+    assert code != 0 and "header" in message
+
+
+def test_short_run_fails(tmp_path):
+    write_waves(os.path.join(tmp_path, "chain.dat"), tones([(5e6, 0.01)]), tones([(200e6, 0.05)]),
+                tones([(205e6, 0.01)]), stop=1.0e-6)
+    code, figures, message = run(tmp_path)
+    assert code != 0 and not figures and "outside the run" in message
+
+
+def test_unknown_bench_fails(tmp_path):
+    code, _, _ = run(tmp_path, "nothing")
+    assert code == 2
