@@ -14,10 +14,13 @@ rsup vsrc vdd 0.1
 .include $ROOT/benches/include/ifload.inc
 
 * SAR
-* Reset is held through window A (0.3 to 0.7 us), the search ends at 1.7 us and
-* window B runs from 1.9 to 2.3 us.
-vclk clk 0 pulse(0 {vdd} 0 100p 100p 24.9n 50n)
-vrst rstn 0 pwl(0 0 0.71u 0 0.7102u {vdd})
+* Reset is held through window A (0.1 to 0.3 us), the search ends at 1.3 us and window B
+* runs from 1.4 to 1.8 us. The clock runs only from 0.3 to 1.325 us, because the SAR does
+* nothing in reset or once done, and each clock edge costs co-simulation time. The second
+* source cancels the first from 1.35 us on.
+vclk clkrun 0 pulse(0 {vdd} 0.3u 100p 100p 24.9n 50n)
+vclkstop clkrun clk pulse(0 {vdd} 1.35u 100p 100p 24.9n 50n)
+vrst rstn 0 pwl(0 0 0.31u 0 0.3102u {vdd})
 abridge_in [cmp rstn clk] [dcmp drstn dclk] logic_in
 asar [dcmp drstn dclk] [dsat ddone dstrobe ddetrst d4 d3 d2 d1 d0] sar
 abridge_out [dsat ddone dstrobe ddetrst d4 d3 d2 d1 d0] [sat done strobe detrst a4 a3 a2 a1 a0] logic_out
@@ -26,17 +29,17 @@ abridge_out [dsat ddone dstrobe ddetrst d4 d3 d2 d1 d0] [sat done strobe detrst 
 .model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/chm_sar"]
 
 .control
-save v(ifp) v(ifn) v(xdut.gp) v(xdut.gn) v(rfp) v(rfn) v(vdd) i(vsup)
+save v(ifp) v(ifn) v(xdut.gp) v(xdut.gn) v(rfp) v(rfn) v(xdut.xmixer.xp) v(xdut.xmixer.xn) v(vdd) i(vsup)
 + v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
 + v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(a0) v(a1) v(a2) v(a3) v(a4) v(done) v(sat)
-tran 10p 2.31u 0 10p
+tran 20p 1.81u 0 20p
 
 * POWER IN WINDOW B
 let psupply = -v(vdd) * i(vsup)
 let pphase = (v(ph0)*(v(s0)-v(ph0)) + v(ph1)*(v(s1)-v(ph1)) + v(ph2)*(v(s2)-v(ph2)) + v(ph3)*(v(s3)-v(ph3)) + v(ph4)*(v(s4)-v(ph4)) + v(ph5)*(v(s5)-v(ph5)) + v(ph6)*(v(s6)-v(ph6)) + v(ph7)*(v(s7)-v(ph7))) / 50
-meas tran psupply_avg avg psupply from=1.9u to=2.3u
-meas tran pphase_avg avg pphase from=1.9u to=2.3u
+meas tran psupply_avg avg psupply from=1.4u to=1.8u
+meas tran pphase_avg avg pphase from=1.4u to=1.8u
 let power_mw = (psupply_avg + pphase_avg) * 1e3
 let supply_mw = psupply_avg * 1e3
 let phase_mw = pphase_avg * 1e3
@@ -45,16 +48,16 @@ echo "supply_mw = $&supply_mw"
 echo "phase_mw = $&phase_mw"
 
 * RESULT OF THE SEARCH
-meas tran bit0 find v(a0) at=2.3u
-meas tran bit1 find v(a1) at=2.3u
-meas tran bit2 find v(a2) at=2.3u
-meas tran bit3 find v(a3) at=2.3u
-meas tran bit4 find v(a4) at=2.3u
-meas tran done_level find v(done) at=2.3u
-meas tran sat_level find v(sat) at=2.3u
-let code = (bit0 > 0.9) + 2*(bit1 > 0.9) + 4*(bit2 > 0.9) + 8*(bit3 > 0.9) + 16*(bit4 > 0.9)
-let done_flag = done_level > 0.9
-let cal_sat = sat_level > 0.9
+meas tran bit0 find v(a0) at=1.8u
+meas tran bit1 find v(a1) at=1.8u
+meas tran bit2 find v(a2) at=1.8u
+meas tran bit3 find v(a3) at=1.8u
+meas tran bit4 find v(a4) at=1.8u
+meas tran done_level find v(done) at=1.8u
+meas tran sat_level find v(sat) at=1.8u
+let code = (bit0 gt 0.9) + 2*(bit1 gt 0.9) + 4*(bit2 gt 0.9) + 8*(bit3 gt 0.9) + 16*(bit4 gt 0.9)
+let done_flag = done_level gt 0.9
+let cal_sat = sat_level gt 0.9
 echo "code = $&code"
 echo "done = $&done_flag"
 echo "cal_sat = $&cal_sat"
@@ -63,8 +66,9 @@ echo "cal_sat = $&cal_sat"
 let ifd = v(ifp) - v(ifn)
 let lod = v(xdut.gp) - v(xdut.gn)
 let rfd = v(rfp) - v(rfn)
+let xd = v(xdut.xmixer.xp) - v(xdut.xmixer.xn)
 set wr_singlescale
 set wr_vecnames
-wrdata chain.dat ifd lod rfd
+wrdata chain.dat ifd lod rfd xd
 .endc
 .end

@@ -12,14 +12,14 @@ LO_HZ = 200e6
 # Windows (start, length) in seconds; each holds a whole number of periods of
 # every tone, so a rectangular window leaks nothing.
 WINDOWS = {
-    "chain": {"uncal": (0.3e-6, 0.4e-6), "cal": (1.9e-6, 0.4e-6)},
-    "hrr50": {"cal": (0.3e-6, 0.4e-6)},
-    "iip3": {"cal": (0.3e-6, 0.5e-6)},
+    "chain": {"uncal": (0.1e-6, 0.2e-6), "cal": (1.4e-6, 0.4e-6)},
+    "hrr50": {"cal": (0.1e-6, 0.4e-6)},
+    "iip3": {"cal": (0.1e-6, 0.5e-6)},
 }
 HARMONIC_IF_HZ = {3: 10e6, 5: 15e6, 7: 20e6}
 DESIRED_IF_HZ = 5e6
 RF_HZ = {1: 205e6, 3: 610e6, 5: 1015e6, 7: 1420e6}
-COLUMNS = ("time", "ifd", "lod", "rfd")
+COLUMNS = ("time", "ifd", "lod", "rfd", "xd")
 
 
 class BadInput(Exception):
@@ -79,6 +79,7 @@ def window_figures(waves, start, length):
     if_spectrum, resolution = spectrum(time, waves["ifd"], start, length)
     lo_spectrum, _ = spectrum(time, waves["lod"], start, length)
     rf_spectrum, _ = spectrum(time, waves["rfd"], start, length)
+    source_spectrum, _ = spectrum(time, waves["xd"], start, length)
 
     desired = tone(if_spectrum, resolution, DESIRED_IF_HZ)
     figures = {}
@@ -87,7 +88,11 @@ def window_figures(waves, start, length):
     figures["hrr_min_db"] = min(figures[f"hrr{order}_db"] for order in HARMONIC_IF_HZ)
     figures["gain_db"] = db(desired / tone(rf_spectrum, resolution, RF_HZ[1]))
     figures["lo_amp_mvpp"] = 2e3 * tone(lo_spectrum, resolution, LO_HZ)
-    figures["rf_rolloff_db"] = db(tone(rf_spectrum, resolution, RF_HZ[7]) / tone(rf_spectrum, resolution, RF_HZ[1]))
+    # The quad's source nodes carry the pair's current into 1/gm of the quad, so
+    # their response against the RF input is the roll-off that the HRR7 tone sees.
+    rf_ratio = tone(rf_spectrum, resolution, RF_HZ[7]) / tone(rf_spectrum, resolution, RF_HZ[1])
+    source_ratio = tone(source_spectrum, resolution, RF_HZ[7]) / tone(source_spectrum, resolution, RF_HZ[1])
+    figures["rf_rolloff_db"] = db(source_ratio / rf_ratio)
 
     tone_bins = {int(round(f / resolution)) for f in [DESIRED_IF_HZ, *HARMONIC_IF_HZ.values()]}
     floor_bins = [i for i in range(1, int(round(50e6 / resolution)) + 1) if i not in tone_bins]

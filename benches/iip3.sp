@@ -30,13 +30,14 @@ va3 a3 0 0
 va4 a4 0 {vdd}
 
 .control
-save v(ifp) v(ifn) v(xdut.gp) v(xdut.gn) v(rfp) v(rfn)
-tran 10p 0.81u 0 10p
+save v(ifp) v(ifn) v(xdut.gp) v(xdut.gn) v(rfp) v(rfn) v(xdut.xmixer.xp) v(xdut.xmixer.xn)
+tran 20p 0.61u 0 20p
 let ifd = v(ifp) - v(ifn)
 let lod = v(xdut.gp) - v(xdut.gn)
 let rfd = v(rfp) - v(rfn)
+let xd = v(xdut.xmixer.xp) - v(xdut.xmixer.xn)
 set wr_singlescale
 set wr_vecnames
-wrdata iip3.dat ifd lod rfd
+wrdata iip3.dat ifd lod rfd xd
 .endc
 .end

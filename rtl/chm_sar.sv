@@ -1,6 +1,9 @@
 // Successive-approximation search of the LO attenuator code, four clocks a bit.
 `timescale 1ns / 1ps
 
+// rst_n must be held low until 10 us after the supply ramp and until the LO
+// phases are running. Decisions taken while the bias settles are wrong, and
+// the code they leave is kept, with done high, until the next reset.
 module chm_sar (
     input  logic [2:0] in,   // {cmp, rst_n, clk}
     output logic [8:0] out   // {cal_sat, done, strobe, det_rst, code[4:0]}

@@ -10,17 +10,36 @@ xatti p1p p1n p2p p2n b0 b1 b2 b3 b4 vdd vss chm_atten
 
 * Q PATH
 * The Q outputs carry the I outputs' loads so that all eight phases see the same
-* impedance. Its gates end in a copy of the quad and detector gate load.
+* impedance. Its gates and taps end in MIM copies of the quad and follower gate loads
+* (about 0.84 and 1.45 pF a side).
 xlpfq lqp lqn q1p q1n q2p q2n gqp gqn vss chm_lpf
 xattq q1p q1n q2p q2n b0 b1 b2 b3 b4 vdd vss chm_atten
-xcgqp gqp vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xcgqn gqn vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25
-xrgqp gqp vg vss sky130_fd_pr__res_high_po w=1.41 l=25
-xrgqn gqn vg vss sky130_fd_pr__res_high_po w=1.41 l=25
+xcgqp gqp vss sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5
+xcgqn gqn vss sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5
+xrgqp gqp vg vss sky130_fd_pr__res_high_po w=1.41 l=11
+xrgqn gqn vg vss sky130_fd_pr__res_high_po w=1.41 l=11
 
 * REFERENCE TAPS
-xrefi lip lin vg rp rn vss chm_reftap
-xrefq lqp lqn vg rqp rqn vss chm_reftap
+xrefi ph7 ph0 ph1 ph3 ph4 ph5 vg rp rn vss chm_reftap
+xrefq ph1 ph2 ph3 ph5 ph6 ph7 vg rqp rqn vss chm_reftap
+xcfqp rqp vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+xcfqn rqn vss sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+
+* PHASE LOAD BALANCE
+* The taps put ten units on each odd phase and seven on each even one; three more units
+* on the even phases keep the eight phase delays equal.
+xcb00 ph0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb01 ph0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb02 ph0 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb20 ph2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb21 ph2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb22 ph2 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb40 ph4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb41 ph4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb42 ph4 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb60 ph6 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb61 ph6 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+xcb62 ph6 vss sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
 * MIXER AND BIAS
 xmixer rfp rfn gp gn ifp ifn vrf vg itail ibleed vdd vss chm_mixer

@@ -14,11 +14,12 @@ import fft  # noqa: E402
 SCRIPT = os.path.join(HERE, "..", "benches", "fft.py")
 
 
-def write_waves(path, ifd, lod, rfd, stop=2.4e-6, step=5e-12):
+def write_waves(path, ifd, lod, rfd, xd=None, stop=2.4e-6, step=5e-12):
     time = np.arange(0.0, stop, step)
-    columns = [time, ifd(time), lod(time), rfd(time)]
+    xd = xd or rfd
+    columns = [time, ifd(time), lod(time), rfd(time), xd(time)]
     with open(path, "w") as handle:
-        handle.write(" time ifd lod rfd\n")
+        handle.write(" time ifd lod rfd xd\n")
         np.savetxt(handle, np.column_stack(columns), fmt="%.12e")
 
 
@@ -37,9 +38,11 @@ def run(folder, bench="chain"):
 
 
 def chain_case(folder, hrr, lo_peak=0.05, desired=0.01, rf=0.02, rolloff=0.5):
+    # The source reaches the pins 10 % down at 1420 MHz; the quad sources fall by rolloff more.
     ifd = tones([(5e6, desired)] + [(fft.HARMONIC_IF_HZ[n], desired * 10 ** (-hrr[n] / 20)) for n in (3, 5, 7)])
     write_waves(os.path.join(folder, "chain.dat"), ifd, tones([(200e6, lo_peak)]),
-                tones([(205e6, rf), (1420e6, rf * rolloff)]))
+                tones([(205e6, rf), (1420e6, rf * 0.9)]),
+                tones([(205e6, 0.3 * rf), (1420e6, 0.3 * rf * 0.9 * rolloff)]))
 
 
 def test_known_answer(tmp_path):

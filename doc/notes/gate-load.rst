@@ -1,0 +1,16 @@
+Gate load larger than estimated
+===============================
+
+The LO filter was first sized for 0.5 pF of detector load on each gate. The D1 followers
+(400 um2 each, for offset) load each gate with about 1.45 pF, because their sources are held
+and nothing bootstraps the gate. With the quad (0.84 pF) the gate node carries about 2.3 pF,
+and the gate amplitude at code 0 fell from 215 to 128 mVpp at tt. At ss_cold the attenuator
+would then have had no code above the reference.
+
+Fix
+   Cc went from 1.88 to 3.3 pF (w=l=40.6) and Rb from 4.9 to about 2.9 kohm (l=11), which
+   keeps the gate high-pass near 9.6 MHz. A larger Cc alone adds series capacitance to the
+   pole 2 node and gained nothing, so R2 went from 2.58 to about 1.1 kohm (l=4). Code 0 now
+   gives 195 mVpp at tt and 142 mVpp at ss_cold, and the worst LO HD7 over codes 0, 16 and 31
+   is -47.2 dBc at tt, -48.4 at ss_cold and -45.7 at ff_hot (``make lohd`` and the same
+   bench at ss_cold and ff_hot).
