@@ -21,12 +21,12 @@ vlop lop 0 dc 0 ac 0.5 sin(0 25m 200meg)
 vlon lon 0 dc 0 ac 0.5 180 sin(0 -25m 200meg)
 rlop lop lopr 300
 rlon lon lonr 300
-xccp lopr gp sky130_fd_pr__cap_mim_m3_1 w=30.2 l=30.2
-xccn lonr gn sky130_fd_pr__cap_mim_m3_1 w=30.2 l=30.2
+xccp lopr gp sky130_fd_pr__cap_mim_m3_1 w=40.6 l=40.6
+xccn lonr gn sky130_fd_pr__cap_mim_m3_1 w=40.6 l=40.6
 
 * DETECTOR INPUT ESTIMATE
-xcdp gp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcdn gn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xcdp gp 0 sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+xcdn gn 0 sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 
 .include $ROOT/benches/include/rf4.inc
 .include $ROOT/benches/include/ifload.inc

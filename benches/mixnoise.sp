@@ -18,10 +18,10 @@ xmdet idet idet 0 0 sky130_fd_pr__nfet_01v8 w=100 l=20 nf=20 ad=29 as=29 pd=211.
 * The gates sit at VG through Rb, with the coupling MIM to a quiet 300 ohm source.
 rlop gpsrc 0 300
 rlon gnsrc 0 300
-xccp gpsrc gp sky130_fd_pr__cap_mim_m3_1 w=30.2 l=30.2
-xccn gnsrc gn sky130_fd_pr__cap_mim_m3_1 w=30.2 l=30.2
-xcdp gp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
-xcdn gn 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
+xccp gpsrc gp sky130_fd_pr__cap_mim_m3_1 w=40.6 l=40.6
+xccn gnsrc gn sky130_fd_pr__cap_mim_m3_1 w=40.6 l=40.6
+xcdp gp 0 sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
+xcdn gn 0 sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 
 * RF SOURCE
 * 50 ohm differential, driven from one leg because .noise takes a single input source.

@@ -93,3 +93,38 @@ Findings on the plan
      - minor
      - The layout fault is the C2 array drawn with half its units.
      - The fault entry comes with the layout and is listed in signoff/pending.
+
+Cases from a second review
+--------------------------
+
+A second reading of the plan found two more cases. Both held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 10 28 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - S1
+     - The start-up bench ramps the supply from all nodes at zero and measures the time to
+       within 5 % of the tail current's own final value. A ramp can start the core through
+       the PMOS gate line's capacitance alone, and a core that stays dead ends near zero,
+       which meets that band at once. A dead start-up path could pass.
+     - serious
+     - The bench judges against the operating point of the working bias, and also starts
+       with the supply up and the core held at zero current. A run that does not reach the
+       band reports the whole run (40 us) and reached = 0.
+     - ``make startup-corners``, and the project's own row startup_reached. With the start-up
+       device's gate tied to vss, both starts fail.
+   * - S2
+     - A user releasing rst_n soon after the supply ramp gets a search of 1 us while the bias
+       and the AC-coupled gate nodes still settle. The code decided then is kept, with done
+       high, until the next reset.
+     - serious
+     - The SAR's port description and the README state that rst_n must stay low until 10 us
+       after the supply ramp and until the LO phases are running.
+     - The start-up settling (3.9 to 7.2 us) and the VG run in doc/notes/vg-lo-start.rst.
+       No run releases rst_n early.

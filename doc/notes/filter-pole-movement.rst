@@ -3,8 +3,10 @@ LO filter poles move with the code
 
 The plan asks for R2 at least 5 times the attenuator's output resistance at every code, so
 that neither pole moves more than 20 % with the code. The first cut misses both rules.
-R2 is about 1.1 times the output resistance at code 0 (about 2 times for the attenuator
-alone), and a linear model of the filter puts the pole movement over the code near 66 %.
+R2 was about 1.1 times the output resistance at code 0 (about 2 times for the attenuator
+alone), and a linear model of the filter put the pole movement over the code near 66 %.
+R2 has since gone from 2.58 to about 1.1 kohm to carry the larger gate load
+(doc/notes/gate-load.rst), so the rule is missed by more.
 
 Cause
    The gate load (quad gates and detector followers, about 1.3 pF a side) and the 8 to
@@ -15,8 +17,8 @@ Cause
    rules together with 100 mVpp at code 16, 10 dB of range and 2.5 mW of phase power.
 
 Effect
-   LO HD7 at the gates depends on the code by about 4 dB. It stays within -45 dBc at every
-   code and corner. The worst is -45.9 dBc at ff_hot, code 31
+   LO HD7 at the gates depends on the code by about 3 dB. It stays within -45 dBc at every
+   code and corner. The worst is -45.7 dBc at ff_hot, code 31
    (``signoff sim signoff/consharm.toml lohd --corner ff_hot``).
 
 Status

@@ -9,8 +9,10 @@ would then have had no code above the reference.
 
 Fix
    Cc went from 1.88 to 3.3 pF (w=l=40.6) and Rb from 4.9 to about 2.9 kohm (l=11), which
-   keeps the gate high-pass near 9.6 MHz. A larger Cc alone adds series capacitance to the
-   pole 2 node and gained nothing, so R2 went from 2.58 to about 1.1 kohm (l=4). Code 0 now
-   gives 195 mVpp at tt and 142 mVpp at ss_cold, and the worst LO HD7 over codes 0, 16 and 31
-   is -47.2 dBc at tt, -48.4 at ss_cold and -45.7 at ff_hot (``make lohd`` and the same
-   bench at ss_cold and ff_hot).
+   keeps the gate high-pass near 10 MHz (8.5 to 12.9 MHz over the corners in the mixer
+   bench). A larger Cc alone adds series capacitance to the
+   pole 2 node and gained nothing, so R2 went from 2.58 to about 1.1 kohm (l=4). With the
+   later changes to the interpolator and the reference tap, code 0 gives 191 mVpp at tt and 139 mVpp at
+   ss_cold, and the worst LO harmonic over codes 0, 16 and 31 is HD7 at -47.2 dBc at tt,
+   -48.3 at ss_cold and -45.7 at ff_hot (``make lohd`` and the same bench at ss_cold and
+   ff_hot).

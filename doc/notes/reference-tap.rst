@@ -16,9 +16,9 @@ Fix
    chm_reftap is a capacitive 1:sqrt2:1 interpolator of its own. Unit MIMs (5:7:5) sum three
    adjacent phases straight from the phase inputs onto a MIM load biased at VG, so the
    transfer is a capacitance ratio. Three dummy units on each even phase keep the eight phase
-   loads equal. The reference is now 97.4 to 109.9 mVpp over the corners with the first
-   sizing (the remaining spread is the follower gate capacitance, which is part of the node,
-   against the MIM corner, and the supply).
+   loads equal. The reference is now 93.0 mVpp at tt, 97.6 at ss_cold and 87.3 at ff_hot
+   (``make detref``). The spread beyond the supply's is the follower gate capacitance in the
+   tap node, which does not follow the MIM corner.
 
 D2 now sees the stepped waveform, with HD7 near -17 dBc, while D1 sees a near-sine. The
 detector's response to that shape is fixed, and is absorbed in the tap ratio.

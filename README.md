@@ -41,7 +41,30 @@ sections III and IV).
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run signoff/consharm.toml` as `.ci/run` runs it on a clean clone of main
+(2026-12-22). Every figure comes from the schematic (kit models, estimated wire loads, no
+mismatch), with the SAR running in the loop where the bench is the chain. The worst corner is
+given, over tt, ss_cold and ff_hot unless the row names tt.
+
+| Row | Limit | Figure (schematic) | Worst at | Status |
+|---|---|---|---|---|
+| main_tt: lowest of HRR3, HRR5, HRR7, calibrated | at least 30 dB | 54.3 dB | tt | met |
+| hrr: the same at every corner | at least 30 dB | 52.0 dB | ff_hot | met on the schematic; the extracted core is not drawn yet |
+| gain at the calibrated amplitude | at least -4 dB | -1.5 dB | ff_hot | met on the schematic; the extracted core is not drawn yet |
+| lo_amp: calibrated LO at the gates | 85 to 115 mVpp | 92.1 to 99.2 mVpp | ff_hot | met |
+| power: supply plus phase inputs | at most 8 mW | 3.52 mW | tt | met |
+| startup: settling after the supply ramp | at most 10 us | 7.2 us | ss_cold | met |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | | met |
+| hrr_mismatch, nf, agree | | | | open: the model is not built yet |
+| flow_slack_slow, flow_slack_fast, flow_violations | | | | open: the SAR's flow is not built yet |
+| iip3 (stretch) | at least 0 dBm | -9.7 dBm | tt | missed |
+| hrr3_50mvpp (stretch) | at least 40 dB | 70.2 dB at about 70 mVpp | tt | met at code 31, the lowest level the attenuator reaches |
+
+Before calibration (code 16) the lowest HRR is 53.5 to 57.3 dB and the gate amplitude 77 to
+134 mVpp over the corners. The SAR lands on code 17 at tt, 8 at ss_cold and 30 at ff_hot.
+The RF roll-off from 205 to 1420 MHz at the quad's source nodes is -8.6 dB at tt, -9.3 dB at
+ss_cold and -7.9 dB at ff_hot, and every HRR7 figure includes it. The list of open items is
+signoff/pending, which CI prints.
 
 ## Running it
 
@@ -53,7 +76,9 @@ make test    # what CI runs: builds the SAR, runs pytest, then signoff run, then
 ```
 
 `.ci/run` installs the Python packages (numpy, pytest), checks the tools and calls `make test`.
-The chain at tt takes CHAIN_TIME on one thread.
+The chain at tt took 10.9 minutes of one thread in a whole `signoff run` on an 8-core machine,
+with the other corners and benches running beside it. That is above the 8 minutes aimed at,
+and the item is listed in signoff/pending. The whole `signoff run` took 11.4 minutes.
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice
 with its Icarus bridge (d_cosim), Icarus Verilog, Yosys and the sky130A PDK under PDK_ROOT.
