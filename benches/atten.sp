@@ -1,31 +1,13 @@
 atten: attenuator transfer at 200 MHz against the code in the LO path, and switch HD3
 .include $ROOT/spice/consharm.spice
 
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
+.param code=0
 
 * SUPPLY
 vsup vsrc 0 {vdd}
 rsup vsrc vdd 0.1
 
-* LO PHASES
-* As the shared phase sources (vdd/2 for the operating point, switching from 5 ns), with
-* the square wave's fundamental as the AC stimulus.
-vph0 s0 0 pwl(0 {vdd/2} 4.99n {vdd/2} 5n 0 5.06n {vdd} 7.5n {vdd} 7.56n 0 10n 0) r=5n td=0 ac {0.6366*vdd} 0
-vph1 s1 0 pwl(0 {vdd/2} 4.99n {vdd/2} 5n 0 5.06n {vdd} 7.5n {vdd} 7.56n 0 10n 0) r=5n td=625p ac {0.6366*vdd} -45
-vph2 s2 0 pwl(0 {vdd/2} 4.99n {vdd/2} 5n 0 5.06n {vdd} 7.5n {vdd} 7.56n 0 10n 0) r=5n td=1.25n ac {0.6366*vdd} -90
-vph3 s3 0 pwl(0 {vdd/2} 4.99n {vdd/2} 5n 0 5.06n {vdd} 7.5n {vdd} 7.56n 0 10n 0) r=5n td=1.875n ac {0.6366*vdd} -135
-vph4 s4 0 pwl(0 {vdd/2} 4.99n {vdd/2} 5n 0 5.06n {vdd} 7.5n {vdd} 7.56n 0 10n 0) r=5n td=2.5n ac {0.6366*vdd} -180
-vph5 s5 0 pwl(0 {vdd/2} 4.99n {vdd/2} 5n 0 5.06n {vdd} 7.5n {vdd} 7.56n 0 10n 0) r=5n td=3.125n ac {0.6366*vdd} -225
-vph6 s6 0 pwl(0 {vdd/2} 4.99n {vdd/2} 5n 0 5.06n {vdd} 7.5n {vdd} 7.56n 0 10n 0) r=5n td=3.75n ac {0.6366*vdd} -270
-vph7 s7 0 pwl(0 {vdd/2} 4.99n {vdd/2} 5n 0 5.06n {vdd} 7.5n {vdd} 7.56n 0 10n 0) r=5n td=4.375n ac {0.6366*vdd} -315
-rph0 s0 ph0 50
-rph1 s1 ph1 50
-rph2 s2 ph2 50
-rph3 s3 ph3 50
-rph4 s4 ph4 50
-rph5 s5 ph5 50
-rph6 s6 ph6 50
-rph7 s7 ph7 50
+.include $ROOT/benches/include/phases.inc
 
 * DEVICE UNDER TEST
 * The whole IP, detector held, RF inputs terminated.
@@ -35,28 +17,18 @@ rrfn rfn 0 25
 .include $ROOT/benches/include/ifload.inc
 
 * ATTENUATOR CODE
-vbit0 bit0src 0 {vdd*bit0}
-vbit1 bit1src 0 {vdd*bit1}
-vbit2 bit2src 0 {vdd*bit2}
-vbit3 bit3src 0 {vdd*bit3}
-vbit4 bit4src 0 {vdd*bit4}
+vbit0 bit0src 0 {vdd*(code-2*floor(code/2))}
+vbit1 bit1src 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vbit2 bit2src 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vbit3 bit3src 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vbit4 bit4src 0 {vdd*(floor(code/16)-2*floor(code/32))}
 
 .control
 set noaskquit
 
 * TRANSFER AGAINST CODE
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-  let k = $code
-  let bit = k - 2 * floor(k / 2)
-  alterparam bit0 = $&bit
-  let bit = floor(k / 2) - 2 * floor(k / 4)
-  alterparam bit1 = $&bit
-  let bit = floor(k / 4) - 2 * floor(k / 8)
-  alterparam bit2 = $&bit
-  let bit = floor(k / 8) - 2 * floor(k / 16)
-  alterparam bit3 = $&bit
-  let bit = floor(k / 16) - 2 * floor(k / 32)
-  alterparam bit4 = $&bit
+  alterparam code = $code
   reset
   save v(xdut.gp) v(xdut.gn)
   ac lin 1 200e6 200e6
@@ -96,17 +68,7 @@ echo "atten_amp_mvpp = $&amp_target"
 * SWITCH HD3 AT THE TARGET CODE
 * The line already carries some third harmonic from the interpolator and the gate load, so
 * the input's share is removed through the attenuator's linear transfer at 600 MHz.
-let k = target
-let bit = k - 2 * floor(k / 2)
-alterparam bit0 = $&bit
-let bit = floor(k / 2) - 2 * floor(k / 4)
-alterparam bit1 = $&bit
-let bit = floor(k / 4) - 2 * floor(k / 8)
-alterparam bit2 = $&bit
-let bit = floor(k / 8) - 2 * floor(k / 16)
-alterparam bit3 = $&bit
-let bit = floor(k / 16) - 2 * floor(k / 32)
-alterparam bit4 = $&bit
+alterparam code = $&target
 reset
 save v(xdut.p1p) v(xdut.p1n) v(xdut.p2p) v(xdut.p2n)
 ac lin 1 600e6 600e6

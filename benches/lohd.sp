@@ -1,7 +1,7 @@
 lohd: LO amplitude and harmonics at the quad gates at attenuator codes 0, 16 and 31
 .include $ROOT/spice/consharm.spice
 
-.param bit0=0 bit1=0 bit2=0 bit3=0 bit4=0
+.param code=0
 
 * SUPPLY
 vsup vsrc 0 {vdd}
@@ -17,11 +17,11 @@ rrfn rfn 0 25
 .include $ROOT/benches/include/ifload.inc
 
 * ATTENUATOR CODE
-vbit0 b0 0 {vdd*bit0}
-vbit1 b1 0 {vdd*bit1}
-vbit2 b2 0 {vdd*bit2}
-vbit3 b3 0 {vdd*bit3}
-vbit4 b4 0 {vdd*bit4}
+vbit0 b0 0 {vdd*(code-2*floor(code/2))}
+vbit1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vbit2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vbit3 b3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vbit4 b4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 
 .control
 set noaskquit
@@ -30,17 +30,7 @@ set noaskquit
 * window is the next 20 LO periods.
 set worst = -200
 foreach code 0 16 31
-  let k = $code
-  let bit = k - 2 * floor(k / 2)
-  alterparam bit0 = $&bit
-  let bit = floor(k / 2) - 2 * floor(k / 4)
-  alterparam bit1 = $&bit
-  let bit = floor(k / 4) - 2 * floor(k / 8)
-  alterparam bit2 = $&bit
-  let bit = floor(k / 8) - 2 * floor(k / 16)
-  alterparam bit3 = $&bit
-  let bit = floor(k / 16) - 2 * floor(k / 32)
-  alterparam bit4 = $&bit
+  alterparam code = $code
   reset
 
   save v(xdut.gp) v(xdut.gn) v(xdut.rp) v(xdut.rn) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
@@ -58,8 +48,8 @@ foreach code 0 16 31
   let h3 = 2 * sqrt(mean(lod * cos(3 * w * t))^2 + mean(lod * sin(3 * w * t))^2)
   let h5 = 2 * sqrt(mean(lod * cos(5 * w * t))^2 + mean(lod * sin(5 * w * t))^2)
   let h7 = 2 * sqrt(mean(lod * cos(7 * w * t))^2 + mean(lod * sin(7 * w * t))^2)
-  let r1 = 2 * sqrt(mean(refd * cos(w * t))^2 + mean(refd * sin(w * t))^2)
   let h9 = 2 * sqrt(mean(lod * cos(9 * w * t))^2 + mean(lod * sin(9 * w * t))^2)
+  let r1 = 2 * sqrt(mean(refd * cos(w * t))^2 + mean(refd * sin(w * t))^2)
   let pin = v(ph0) * i(vph0) + v(ph1) * i(vph1) + v(ph2) * i(vph2) + v(ph3) * i(vph3)
   let pin = pin + v(ph4) * i(vph4) + v(ph5) * i(vph5) + v(ph6) * i(vph6) + v(ph7) * i(vph7)
   let pin = pin[0, 9999]

@@ -15,7 +15,7 @@ xmix rfp rfn gp gn ifp ifn vrf vg itail ibleed vdd 0 chm_mixer
 xmdet idet idet 0 0 sky130_fd_pr__nfet_01v8 w=100 l=20 nf=20 ad=29 as=29 pd=211.6 ps=211.6 ; detector's sink diode
 
 * LO
-* A 300 ohm source stands in for the LO filter's last pole, ahead of the filter's 1.84 pF
+* A 300 ohm source stands in for the LO filter's last pole, ahead of the filter's 3.3 pF
 * coupling MIM. The amplitude is set in the control block from an .ac of the gate divider.
 vlop lop 0 dc 0 ac 0.5 sin(0 25m 200meg)
 vlon lon 0 dc 0 ac 0.5 180 sin(0 -25m 200meg)
