@@ -1,0 +1,16 @@
+Chain run time
+==============
+
+The first whole chain took 12.7 minutes of one thread at tt, against the 8 minutes aimed at.
+
+Cause
+   Two costs dominated. The res_high_po subcircuit (head, body and two parasitic capacitors)
+   made about half of the matrix load time, and the interpolator alone held 184 units.
+   The co-simulated SAR added about half again to every step while its clock ran.
+
+Fix
+   The interpolator uses 5:7 units of 475 ohm (77 units) instead of 12:17 units of 198 ohm,
+   at the cost of HD3 near -58 dBc at the gates instead of about -70 dBc. The chain's clock
+   runs only while the SAR searches, window A is 200 ns and the step is held at 20 ps. A 40 ps
+   step was tried and moved HRR7 by 4.5 dB, so it was not kept. The chain now takes 4.5 to
+   5 minutes at tt in CI.
