@@ -1,4 +1,4 @@
-.subckt chm_atten inp inn outp outn b0 b1 b2 b3 b4 vdd vss
+.subckt chm_atten inp inn outp outn b0 b1 b2 b3 b4 b5 vdd vss
 
 * SERIES
 xrsp inp outp vss sky130_fd_pr__res_high_po w=1.41 l=4.7
@@ -7,6 +7,8 @@ xrsn inn outn vss sky130_fd_pr__res_high_po w=1.41 l=4.7
 * SWITCHED LEGS
 * Half legs are series or parallel copies of one unit (w=1.41 l=5.6), so the binary
 * weights hold over corners. Each switch sits at its leg's centre, on the line's common mode.
+* The least significant leg is about 0.05 of the line's conductance at 200 MHz, so no step
+* passes 0.45 dB and 63 steps give 12 to 13 dB.
 
 xr0p0 outp m0p0 vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 xr0p1 m0p0 m0p1 vss sky130_fd_pr__res_high_po w=1.41 l=5.6
@@ -51,6 +53,16 @@ xr4p1 outp m4p vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 xr4n0 outn m4n vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 xr4n1 outn m4n vss sky130_fd_pr__res_high_po w=1.41 l=5.6
 xms4 m4p b4 m4n vss sky130_fd_pr__nfet_01v8_lvt w=72 l=0.15 nf=16 ad=20.88 as=20.88 pd=153.3 ps=153.3 ; Ron near 95 ohm at ss_cold, 6 % of the leg
+
+xr5p0 outp m5p vss sky130_fd_pr__res_high_po w=1.41 l=5.6
+xr5p1 outp m5p vss sky130_fd_pr__res_high_po w=1.41 l=5.6
+xr5p2 outp m5p vss sky130_fd_pr__res_high_po w=1.41 l=5.6
+xr5p3 outp m5p vss sky130_fd_pr__res_high_po w=1.41 l=5.6
+xr5n0 outn m5n vss sky130_fd_pr__res_high_po w=1.41 l=5.6
+xr5n1 outn m5n vss sky130_fd_pr__res_high_po w=1.41 l=5.6
+xr5n2 outn m5n vss sky130_fd_pr__res_high_po w=1.41 l=5.6
+xr5n3 outn m5n vss sky130_fd_pr__res_high_po w=1.41 l=5.6
+xms5 m5p b5 m5n vss sky130_fd_pr__nfet_01v8_lvt w=144 l=0.15 nf=32 ad=41.76 as=41.76 pd=306.6 ps=306.6 ; Ron near 48 ohm at ss_cold, 6 % of the leg
 
 * WIRE ESTIMATES
 cwoutp outp vss 10f

@@ -26,9 +26,6 @@ def main():
             for i in range(count):
                 lines.append(f"xr{out}_{phase}_{i} {nodes[i]} {nodes[i + 1]} vss {UNIT}")
         lines.append("")
-    lines.append("* WIRE ESTIMATES")
-    for out, *_ in OUTPUTS:
-        lines.append(f"cw_{out} {out} vss 15f")
     lines.append(".ends chm_interp")
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "chm_interp.spice")
     with open(path, "w") as handle:

@@ -4,14 +4,16 @@
 module chm_sar_tb;
 
   localparam real CLOCK_NS = 50.0;
-  localparam int  CLOCKS_PER_SEARCH = 20;
+  localparam int  CLOCKS_PER_SEARCH = 19;
+  localparam int  BITS = 6;
+  localparam int  CODE_MAX = 63;
 
   logic       clk = 1'b0;
   logic       rst_n;
   logic       cmp = 1'b0;
-  logic [8:0] out;
+  logic [9:0] out;
 
-  logic [4:0] code;
+  logic [5:0] code;
   logic       det_rst, strobe, done, cal_sat;
   assign {cal_sat, done, strobe, det_rst, code} = out;
 
@@ -24,10 +26,10 @@ module chm_sar_tb;
   real reference_mvpp = 100.0;
 
   // COMPARATOR MODEL
-  // LO amplitude falls by 0.35 dB a code; the decision is taken on the
+  // LO amplitude falls by 0.2 dB a code; the decision is taken on the
   // strobe's rising edge and held, as the SR latch does.
-  function automatic real amplitude_mvpp(input logic [4:0] value);
-    return 160.0 * 10.0 ** (-0.35 * value / 20.0);
+  function automatic real amplitude_mvpp(input logic [5:0] value);
+    return 160.0 * 10.0 ** (-0.2 * value / 20.0);
   endfunction
 
   always @(posedge strobe) cmp <= #2 (amplitude_mvpp(code) > reference_mvpp);
@@ -43,7 +45,7 @@ module chm_sar_tb;
   endtask
 
   task automatic expect_reset_state(input string when);
-    check({when, ": code at reset value"}, code === 5'b10000);
+    check({when, ": code at reset value"}, code === 6'b100000);
     check({when, ": done low"}, done === 1'b0);
     check({when, ": cal_sat low"}, cal_sat === 1'b0);
     check({when, ": strobe low"}, strobe === 1'b0);
@@ -55,8 +57,9 @@ module chm_sar_tb;
     int clocks;
     int strobes;
     int resets;
+    int since_reset;
     if (saturate_low) reference_mvpp = amplitude_mvpp(0) * 1.2;
-    else if (target == 31) reference_mvpp = amplitude_mvpp(31) * 0.9;
+    else if (target == CODE_MAX) reference_mvpp = amplitude_mvpp(CODE_MAX) * 0.9;
     else reference_mvpp = 0.5 * (amplitude_mvpp(target) + amplitude_mvpp(target + 1));
 
     @(negedge clk) rst_n = 1'b0;
@@ -66,23 +69,31 @@ module chm_sar_tb;
     clocks = 0;
     strobes = 0;
     resets = 0;
+    since_reset = 0;
     while (!done && clocks < 2 * CLOCKS_PER_SEARCH) begin
       @(posedge clk);
       #1;
       clocks++;
-      if (strobe) strobes++;
-      if (det_rst) resets++;
+      since_reset++;
+      if (strobe) begin
+        strobes++;
+        check("strobe two clocks after the detector reset", since_reset == 2);
+      end
+      if (det_rst) begin
+        resets++;
+        since_reset = 0;
+      end
       check("strobe and det_rst never together", !(strobe && det_rst));
     end
 
     check($sformatf("done after %0d clocks", CLOCKS_PER_SEARCH), done === 1'b1 && clocks == CLOCKS_PER_SEARCH);
-    check("five strobes", strobes == 5);
-    check("five detector resets", resets == 5);
-    check($sformatf("code %0d found", saturate_low ? 0 : target), code === (saturate_low ? 5'd0 : 5'(target)));
-    check("cal_sat at the ends only", cal_sat === (saturate_low || target == 0 || target == 31));
+    check("one strobe a bit", strobes == BITS);
+    check("one detector reset a bit", resets == BITS);
+    check($sformatf("code %0d found", saturate_low ? 0 : target), code === (saturate_low ? 6'd0 : 6'(target)));
+    check("cal_sat at the ends only", cal_sat === (saturate_low || target == 0 || target == CODE_MAX));
 
     repeat (4) @(posedge clk);
-    #1 check("result held after done", code === (saturate_low ? 5'd0 : 5'(target)) && done === 1'b1 && !strobe && !det_rst);
+    #1 check("result held after done", code === (saturate_low ? 6'd0 : 6'(target)) && done === 1'b1 && !strobe && !det_rst);
   endtask
 
   initial begin
@@ -93,7 +104,7 @@ module chm_sar_tb;
     expect_reset_state("at power-up");
 
     // EVERY TARGET CODE
-    for (int target = 0; target < 32; target++) search(target, 1'b0);
+    for (int target = 0; target <= CODE_MAX; target++) search(target, 1'b0);
 
     // ABSENT LO
     search(0, 1'b1);
@@ -105,7 +116,7 @@ module chm_sar_tb;
     repeat (9) @(posedge clk);
     #3 rst_n = 1'b0;
     #1 expect_reset_state("reset mid-search");
-    search(22, 1'b0);
+    search(45, 1'b0);
 
     $display("failures = %0d", failures);
     $display("unknown_outputs = %0d", unknown_outputs);
