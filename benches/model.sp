@@ -1,0 +1,201 @@
+model: inputs of the Python model from one sample of Consharm (code search, LO harmonics, quad sweep, RF path, noise)
+.include $ROOT/spice/consharm.spice
+* The extracted core holds dummy MIMs whose plates float, which sends every operating point
+* into gmin stepping. A 1 Tohm shunt on every node keeps the direct solution.
+.options sparse rshunt=1e12
+
+.param code=32
+
+* DEVICE UNDER TEST
+* The detector is held and the comparator is never clocked.
+xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn b0 b1 b2 b3 b4 b5 0 0 cmp consharm
+
+* SUPPLY
+vsup vsrc 0 {vdd}
+rsup vsrc vdd 0.1
+
+.include $ROOT/benches/include/phases.inc
+.include $ROOT/benches/include/ifload.inc
+
+* RF SOURCE
+* 50 ohm differential. The AC drive is switched on only after the code search.
+vrfp rsp 0 dc 0 ac 0
+vrfn rsn 0 dc 0 ac 0 180
+rsp rsp rfp 25
+rsn rsn rfn 25
+
+* QUAD GATE OFFSET
+* A DC current through the two gate bias resistors offsets the gates differentially around
+* their own bias. It is an open circuit to .ac and .noise.
+ilo xdut.gn xdut.gp dc 0
+
+.include $ROOT/benches/include/code.inc
+
+.control
+set noaskquit
+
+* CODE SEARCH
+* A binary search on the .ac gate amplitude finds the highest code still at or above
+* 100 mVpp, and that code and the next are then compared. The bits are altered without a
+* reset, so each operating point starts from the last one.
+op
+let vhigh = v(vsrc)
+set vhigh = "$&vhigh"
+set code = 0
+foreach step 32 16 8 4 2 1 0 1
+  if $step = 0
+    set low = $code
+  end
+  let trial = $code + $step
+  if trial > 63
+    let trial = 63
+  end
+  set trial = "$&trial"
+  let bit0 = $vhigh * (trial - 2 * floor(trial / 2))
+  let bit1 = $vhigh * (floor(trial / 2) - 2 * floor(trial / 4))
+  let bit2 = $vhigh * (floor(trial / 4) - 2 * floor(trial / 8))
+  let bit3 = $vhigh * (floor(trial / 8) - 2 * floor(trial / 16))
+  let bit4 = $vhigh * (floor(trial / 16) - 2 * floor(trial / 32))
+  let bit5 = $vhigh * (floor(trial / 32) - 2 * floor(trial / 64))
+  alter vbit0 dc = $&bit0
+  alter vbit1 dc = $&bit1
+  alter vbit2 dc = $&bit2
+  alter vbit3 dc = $&bit3
+  alter vbit4 dc = $&bit4
+  alter vbit5 dc = $&bit5
+  ac lin 1 200meg 200meg
+  let amp = 2e3 * mag(v(xdut.gp) - v(xdut.gn))
+  echo "scan $trial $&amp"
+  let error = abs(amp - 100)
+  if $step = 0
+    set low_error = "$&error"
+  end
+  if $step > 1
+    if amp >= 100
+      set code = $trial
+    end
+  end
+  if $step = 1
+    if $?low
+      if error < $low_error
+        set code = $trial
+      end
+    else
+      if amp >= 100
+        set code = $trial
+      end
+    end
+  end
+  destroy all
+end
+echo "code $code"
+
+* LO TRANSIENT
+* The phases start switching at 5 ns from their running bias, so the gates start close to
+* their running state. The first 30 ns are dropped and the next five LO periods are kept,
+* which gives the amplitude within 0.3 % of a 100 ns settle.
+alterparam code = $code
+reset
+save v(xdut.gp) v(xdut.gn)
+tran 20p 55n 30n 20p
+linearize v(xdut.gp) v(xdut.gn)
+let last = length(time) - 2
+let t = time[0, last]
+let lod = v(xdut.gp)[0, last] - v(xdut.gn)[0, last]
+let w = 2 * pi * 200e6
+let c1 = 2 * mean(lod * cos(w * t))
+let s1 = 2 * mean(lod * sin(w * t))
+let c3 = 2 * mean(lod * cos(3 * w * t))
+let s3 = 2 * mean(lod * sin(3 * w * t))
+let c5 = 2 * mean(lod * cos(5 * w * t))
+let s5 = 2 * mean(lod * sin(5 * w * t))
+let c7 = 2 * mean(lod * cos(7 * w * t))
+let s7 = 2 * mean(lod * sin(7 * w * t))
+echo "lo 1 $&c1 $&s1"
+echo "lo 3 $&c3 $&s3"
+echo "lo 5 $&c5 $&s5"
+echo "lo 7 $&c7 $&s7"
+let amplitude = sqrt(c1^2 + s1^2)
+set amplitude = "$&amplitude"
+destroy all
+
+* RF DRIVE
+reset
+alter @vph0[acmag] = 0
+alter @vph1[acmag] = 0
+alter @vph2[acmag] = 0
+alter @vph3[acmag] = 0
+alter @vph4[acmag] = 0
+alter @vph5[acmag] = 0
+alter @vph6[acmag] = 0
+alter @vph7[acmag] = 0
+alter @vrfp[acmag] = 0.5
+alter @vrfn[acmag] = 0.5
+
+* GATE RESISTANCE
+alter ilo dc = 10u
+op
+let ohms = (v(xdut.gp) - v(xdut.gn)) / 10u
+set ohms = "$&ohms"
+destroy all
+
+* RF PATH AT REST
+* The quad's source nodes against the RF pins at the IF and at each harmonic plus the IF.
+alter ilo dc = 0
+ac lin 8 5meg 1405meg
+let pins = v(rfp) - v(rfn)
+let sources = (v(xdut.xp) - v(xdut.xn)) / pins
+foreach index 0 1 3 5 7
+  let f = frequency[$index]
+  let pins_re = real(pins[$index])
+  let pins_im = imag(pins[$index])
+  let sources_re = real(sources[$index])
+  let sources_im = imag(sources[$index])
+  echo "path $&f $&pins_re $&pins_im $&sources_re $&sources_im"
+end
+destroy all
+
+* QUAD SWEEP
+* Eleven gate offsets at the Chebyshev-Lobatto points of the calibrated amplitude, each with
+* the RF-to-IF transfer and the output noise at the IF. At both ends and at rest, the same at
+* the upper sideband too.
+foreach k 0 1 2 3 4 5 6 7 8 9 10
+  let offset = $amplitude * cos(pi * $k / 10)
+  if $k = 5
+    let offset = 0
+  end
+  let current = offset / $ohms
+  alter ilo dc = $&current
+  let vd = offset
+  set vd = "$&vd"
+  if $k = 5
+    op
+    let drop = v(vdd) - (v(ifp) + v(ifn)) / 2
+    echo "ifdrop $&drop"
+    destroy all
+  end
+  ac lin 3 5meg 405meg
+  let transfer = (v(ifp) - v(ifn)) / (v(rfp) - v(rfn))
+  let transfer_re = real(transfer[0])
+  let transfer_im = imag(transfer[0])
+  set if_re = "$&transfer_re"
+  set if_im = "$&transfer_im"
+  let transfer_re = real(transfer[1])
+  let transfer_im = imag(transfer[1])
+  set upper_re = "$&transfer_re"
+  set upper_im = "$&transfer_im"
+  destroy all
+  noise v(ifp,ifn) vrfp lin 1 5e6 5e6
+  let density = onoise_spectrum
+  echo "point $k 5e6 $vd $if_re $if_im $&density"
+  destroy all
+  if $k = 0 | $k = 5 | $k = 10
+    noise v(ifp,ifn) vrfp lin 1 205e6 205e6
+    let density = onoise_spectrum
+    echo "point $k 205e6 $vd $upper_re $upper_im $&density"
+    destroy all
+  end
+end
+echo "done"
+.endc
+.end
