@@ -3,13 +3,14 @@ CONFIG  := signoff/consharm.toml
 PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
 
-.PHONY: all build sar interp gmid logic sim test pytest signoff pending \
-        detref lohd atten-ss detkick mixnoise startup-corners clean
+.PHONY: all build sar interp gmid layout layout-png logic sim test pytest signoff pending \
+        detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift \
+        chain-crossings crossings cal-mismatch clean
 
 all: build
 
 # BUILD
-build: sar
+build: sar layout
 
 sar: build/sar/chm_sar
 
@@ -23,6 +24,13 @@ interp:
 gmid:
 	$(PYTHON) gmid/gmid.py
 
+# LAYOUT
+layout:
+	$(PYTHON) layout/core.py
+
+layout-png: layout
+	$(PYTHON_EXE) layout/png.py build/layout/chm_core.gds doc/chm_core.png
+
 # LOGIC
 logic: build/logic/chm_sar_tb
 	@cd build/logic && vvp -n chm_sar_tb | grep -E '^(FAIL|failures|unknown_outputs)'
@@ -33,7 +41,7 @@ build/logic/chm_sar_tb: rtl/chm_sar.sv tb/chm_sar_tb.sv
 
 # CHAIN
 sim: build
-	$(SIGNOFF) sim $(CONFIG) chain --corner tt
+	$(SIGNOFF) sim $(CONFIG) chain --corner tt --at vdd=1.8
 
 # TESTS
 test: build pytest signoff pending
@@ -43,6 +51,7 @@ pytest:
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run signoff/consharm_core.toml
 
 pending:
 	@echo "signoff/pending:"
@@ -53,10 +62,22 @@ detref:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) detref --corner $$corner; done
 
 lohd:
-	$(SIGNOFF) sim $(CONFIG) lohd --corner tt
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) lohd --corner $$corner; done
 
 atten-ss:
 	$(SIGNOFF) sim $(CONFIG) atten --corner ss_cold
+
+atten-corners:
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) atten --corner $$corner; done
+
+loband:
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) loband --corner $$corner; done
+
+lodrift:
+	for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) lodrift --corner $$corner --at vdd=1.71,1.8,1.89; \
+	  $(SIGNOFF) sim $(CONFIG) lodrift --corner $$corner --at temp=-40,27,85; \
+	done
 
 detkick:
 	$(SIGNOFF) sim $(CONFIG) detkick --corner tt
@@ -66,6 +87,31 @@ mixnoise:
 
 startup-corners:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) startup --corner $$corner; done
+
+# CROSSINGS
+# Each block's shortest bench at slow and cold, at fast and hot on the lowest supply, and
+# with the passives against the transistors. Two simulations run at once; every result line
+# is gathered in build/crossings/results.txt.
+CROSS_CONFIG  := crossings/consharm_crossings.toml
+CROSS_BENCHES := atten detref lohd comp startup mixer loband
+CROSS_POINTS  := ss_cold ff_hot:vdd=1.71 ss_rc_low ff_rc_high
+
+crossings: build
+	@mkdir -p build/crossings
+	@for point in $(CROSS_POINTS); do for bench in $(CROSS_BENCHES); do echo $$bench $$point; done; done | \
+	  xargs -P 2 -n 2 sh -c 'corner=$${1%%:*}; at=$${1#*:}; tag=$$0.$$(echo $$1 | tr ":=" "__"); \
+	    if [ "$$at" = "$$1" ]; then extra=""; else extra="--at $$at"; fi; \
+	    $(SIGNOFF) sim $(CROSS_CONFIG) $$0 --corner $$corner $$extra --out build/crossings/$$tag \
+	      > build/crossings/$$tag.log 2>&1 || echo "$$0 $$1: failed" >> build/crossings/$$tag.log'
+	@grep -h -E "^[a-z0-9_]+ [a-z_]+( vdd=[0-9.]+)?: |failed" build/crossings/*.log | sort > build/crossings/results.txt
+	@cat build/crossings/results.txt
+
+cal-mismatch: build
+	$(SIGNOFF) sim $(CROSS_CONFIG) calmis --corner tt --samples 30 -j 2 --out build/cal-mismatch
+
+chain-crossings: build
+	$(SIGNOFF) sim $(CONFIG) chain --corner ff_hot --at vdd=1.71
+	$(SIGNOFF) sim $(CONFIG) chain --corner ss_cold --at vdd=1.89
 
 clean:
 	rm -rf build

@@ -10,21 +10,16 @@ rsup vsrc vdd 0.1
 .include $ROOT/benches/include/phases.inc
 
 * DEVICE UNDER TEST
-xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn b0 b1 b2 b3 b4 rsts 0 cmp consharm
+xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn b0 b1 b2 b3 b4 b5 rsts 0 cmp consharm
 rrfp rfp 0 25
 rrfn rfn 0 25
 .include $ROOT/benches/include/ifload.inc
 
-* ATTENUATOR CODE
-vbit0 b0 0 {vdd*(code-2*floor(code/2))}
-vbit1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vbit2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vbit3 b3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vbit4 b4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+.include $ROOT/benches/include/code.inc
 
 * DETECTOR RESET
-* The SAR's det_rst, high for 50 ns every 200 ns; the strobe would rise 100 ns after it.
-vrsts rsts 0 pulse(0 {rsthigh} 200n 100p 100p 50n 200n)
+* The SAR's det_rst, high for 50 ns every 150 ns; the strobe would rise 100 ns after it.
+vrsts rsts 0 pulse(0 {rsthigh} 200n 100p 100p 50n 150n)
 
 .control
 set noaskquit
@@ -33,12 +28,12 @@ save v(xdut.pk) v(xdut.ref)
 * RESET TOGGLING
 * pk - ref at the strobe times of the last three bits.
 tran 10p 1110n 0 10p
-meas tran ta1 find v(xdut.pk) at=700n
+meas tran ta1 find v(xdut.pk) at=750n
 meas tran ta2 find v(xdut.pk) at=900n
-meas tran ta3 find v(xdut.pk) at=1100n
-meas tran tb1 find v(xdut.ref) at=700n
+meas tran ta3 find v(xdut.pk) at=1050n
+meas tran tb1 find v(xdut.ref) at=750n
 meas tran tb2 find v(xdut.ref) at=900n
-meas tran tb3 find v(xdut.ref) at=1100n
+meas tran tb3 find v(xdut.ref) at=1050n
 let toggle = ((ta1 - tb1) + (ta2 - tb2) + (ta3 - tb3)) / 3
 set toggle = "$&toggle"
 
@@ -46,12 +41,12 @@ set toggle = "$&toggle"
 alterparam rsthigh = 0
 reset
 tran 10p 1110n 0 10p
-meas tran ha1 find v(xdut.pk) at=700n
+meas tran ha1 find v(xdut.pk) at=750n
 meas tran ha2 find v(xdut.pk) at=900n
-meas tran ha3 find v(xdut.pk) at=1100n
-meas tran hb1 find v(xdut.ref) at=700n
+meas tran ha3 find v(xdut.pk) at=1050n
+meas tran hb1 find v(xdut.ref) at=750n
 meas tran hb2 find v(xdut.ref) at=900n
-meas tran hb3 find v(xdut.ref) at=1100n
+meas tran hb3 find v(xdut.ref) at=1050n
 let held = ((ha1 - hb1) + (ha2 - hb2) + (ha3 - hb3)) / 3
 let pk_held = (ha1 + ha2 + ha3) / 3
 set held = "$&held"
@@ -62,9 +57,9 @@ set pk_held = "$&pk_held"
 alterparam code = 17
 reset
 tran 10p 1110n 0 10p
-meas tran sa1 find v(xdut.pk) at=700n
+meas tran sa1 find v(xdut.pk) at=750n
 meas tran sa2 find v(xdut.pk) at=900n
-meas tran sa3 find v(xdut.pk) at=1100n
+meas tran sa3 find v(xdut.pk) at=1050n
 let pk_step = (sa1 + sa2 + sa3) / 3
 
 let pk_ref_toggle_mv = $toggle * 1e3

@@ -12,12 +12,15 @@ LO_HZ = 200e6
 # Windows (start, length) in seconds; each holds a whole number of periods of
 # every tone, so a rectangular window leaks nothing.
 WINDOWS = {
-    "chain": {"uncal": (0.1e-6, 0.2e-6), "cal": (1.4e-6, 0.4e-6)},
+    "chain": {"uncal": (0.1e-6, 0.2e-6), "cal": (1.8e-6, 0.4e-6)},
     "hrr50": {"cal": (0.1e-6, 0.4e-6)},
     "iip3": {"cal": (0.1e-6, 0.5e-6)},
 }
 HARMONIC_IF_HZ = {3: 10e6, 5: 15e6, 7: 20e6}
 DESIRED_IF_HZ = 5e6
+FLOOR_LIMIT_HZ = 25e6
+FLOOR_WIDE_LIMIT_HZ = 50e6
+BOUND_MARGIN_DB = 6.0
 RF_HZ = {1: 205e6, 3: 610e6, 5: 1015e6, 7: 1420e6}
 COLUMNS = ("time", "ifd", "lod", "rfd", "xd")
 
@@ -44,8 +47,13 @@ def read_waveforms(path):
             except ValueError as error:
                 raise BadInput(f"{path}:{number}: {error}") from None
     data = np.array(rows)
-    if len(data) < 2 or not np.all(np.diff(data[:, 0]) > 0) or not np.all(np.isfinite(data)):
-        raise BadInput(f"{path}: time is not increasing or values are not finite")
+    if len(data) < 2 or not np.all(np.diff(data[:, 0]) >= 0) or not np.all(np.isfinite(data)):
+        raise BadInput(f"{path}: time goes backwards or values are not finite")
+    # wrdata prints time to ten digits, so two time points closer than that share a stamp.
+    # The later of the two is kept.
+    data = data[np.append(np.diff(data[:, 0]) > 0, True)]
+    if len(data) < 2:
+        raise BadInput(f"{path}: fewer than two distinct time points")
     return {name: data[:, index] for index, name in enumerate(COLUMNS)}
 
 
@@ -95,9 +103,27 @@ def window_figures(waves, start, length):
     figures["rf_rolloff_db"] = db(source_ratio / rf_ratio)
 
     tone_bins = {int(round(f / resolution)) for f in [DESIRED_IF_HZ, *HARMONIC_IF_HZ.values()]}
-    floor_bins = [i for i in range(1, int(round(50e6 / resolution)) + 1) if i not in tone_bins]
+    floor_bins = [i for i in range(1, int(round(FLOOR_WIDE_LIMIT_HZ / resolution)) + 1) if i not in tone_bins]
     figures["noise_floor_db"] = db(float(np.median(if_spectrum[floor_bins])) / desired)
+    figures.update(floor_figures(if_spectrum, resolution, desired, tone_bins, figures))
     return figures
+
+
+def floor_figures(if_spectrum, resolution, desired, tone_bins, figures):
+    """Highest non-tone IF bin against the desired tone, and which HRR figures sit within
+    BOUND_MARGIN_DB of it, so that they are bounds rather than measurements."""
+    # A short window has only tone bins below 25 MHz; its floor is then read up to 50 MHz.
+    limit = FLOOR_LIMIT_HZ
+    bins = [i for i in range(1, int(math.ceil(limit / resolution))) if i not in tone_bins]
+    if not bins:
+        limit = FLOOR_WIDE_LIMIT_HZ
+        bins = [i for i in range(1, int(math.ceil(limit / resolution))) if i not in tone_bins]
+    floor_db = db(float(np.max(if_spectrum[bins])) / desired)
+    result = {"floor_db": floor_db, "floor_limit_mhz": limit / 1e6}
+    for order in HARMONIC_IF_HZ:
+        result[f"hrr{order}_bound"] = float(figures[f"hrr{order}_db"] > -floor_db - BOUND_MARGIN_DB)
+    result["hrr_min_bound"] = float(figures["hrr_min_db"] > -floor_db - BOUND_MARGIN_DB)
+    return result
 
 
 def iip3_figures(waves, start, length, tone_dbm):
@@ -125,6 +151,9 @@ def main(argv):
                 for name, value in window_figures(waves, start, length).items():
                     stem, unit = name.rsplit("_", 1)
                     figures[f"{stem}{suffix}_{unit}"] = value
+            for name in [name for name in figures if name.endswith("_bound") and figures[name]]:
+                print(f"fft.py: {name[:-6]} lies within {BOUND_MARGIN_DB:g} dB of the floor and is a bound",
+                      file=sys.stderr)
     except BadInput as error:
         print(f"fft.py: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-lohd: LO amplitude and harmonics at the quad gates at attenuator codes 0, 16 and 31
+lohd: LO amplitude and harmonics at the quad gates at attenuator codes 0, 32 and 63
 .include $ROOT/spice/consharm.spice
 
 .param code=0
@@ -11,17 +11,12 @@ rsup vsrc vdd 0.1
 
 * DEVICE UNDER TEST
 * The RF inputs are terminated by the source resistance alone, and the detector is held.
-xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn b0 b1 b2 b3 b4 0 0 cmp consharm
+xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn b0 b1 b2 b3 b4 b5 0 0 cmp consharm
 rrfp rfp 0 25
 rrfn rfn 0 25
 .include $ROOT/benches/include/ifload.inc
 
-* ATTENUATOR CODE
-vbit0 b0 0 {vdd*(code-2*floor(code/2))}
-vbit1 b1 0 {vdd*(floor(code/2)-2*floor(code/4))}
-vbit2 b2 0 {vdd*(floor(code/4)-2*floor(code/8))}
-vbit3 b3 0 {vdd*(floor(code/8)-2*floor(code/16))}
-vbit4 b4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+.include $ROOT/benches/include/code.inc
 
 .control
 set noaskquit
@@ -29,7 +24,7 @@ set noaskquit
 * The gate high-pass is near 10 MHz (16 ns), so the first 100 ns are discarded and the
 * window is the next 20 LO periods.
 set worst = -200
-foreach code 0 16 31
+foreach code 0 32 63
   alterparam code = $code
   reset
 

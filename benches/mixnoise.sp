@@ -10,8 +10,8 @@ vsupb vsupplyb 0 {vdd}
 rsupb vsupplyb vddb 0.5
 
 * BIAS AND MIXER
-xbias vddb 0 itail ibleed vg vrf idet chm_bias
-xmix rfp rfn gp gn ifp ifn vrf vg itail ibleed vdd 0 chm_mixer
+xbias vddb 0 itail vg vrf idet chm_bias
+xmix rfp rfn gp gn ifp ifn vrf vg itail vdd 0 xp xn chm_mixer
 xmdet idet idet 0 0 sky130_fd_pr__nfet_01v8 w=100 l=20 nf=20 ad=29 as=29 pd=211.6 ps=211.6 ; detector's sink diode
 
 * LO PORT AT REST

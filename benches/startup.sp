@@ -4,7 +4,7 @@ startup: the bias from a dead supply and from its zero-current state
 * FIXTURE
 * The whole IP with the LO and logic inputs low, so every bias output sees its real load.
 .subckt fixture vdd
-xdut vdd 0 0 0 0 0 0 0 0 0 rfp rfn ifp ifn 0 0 0 0 0 0 0 cmp consharm
+xdut vdd 0 0 0 0 0 0 0 0 0 rfp rfn ifp ifn 0 0 0 0 0 0 0 0 cmp consharm
 rrp rfp 0 25
 rrn rfn 0 25
 xclp ifp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -30,26 +30,44 @@ xheld vddheld fixture
 .control
 set noaskquit
 
-* FINAL TAIL CURRENT
-* The held copy's operating point. The ramped copy sits at 0 V here and is ignored.
+* FINAL CURRENTS
+* The held copy's operating point. The ramped copy sits at 0 V here and is ignored. The
+* mixer's own devices are renumbered once the core is extracted, so the mixer is read at
+* its ports: the load drop gives the quad current, which is the tail current less the
+* bleed. A tail error shows in it magnified about 6 times, so its 5 % band is the tighter
+* test. The bias output that feeds the tail diode is judged beside it, and so is VG, which
+* sets the quad's Vov0 and the pair's headroom and must be within 10 mV.
 op
-let itail_final_ua = @m.xheld.xdut.xmixer.xmt.msky130_fd_pr__nfet_01v8[id] * 1e6
+let load_final_v = v(vddheld) - (v(xheld.ifp) + v(xheld.ifn)) / 2
+let vg_final_v = v(xheld.xdut.vg)
+set vg_final = $&vg_final_v
+echo "vg_final_v = $&vg_final_v"
+let itail_final_ua = @m.xheld.xdut.xbias.xmpt.msky130_fd_pr__pfet_01v8[id] * 1e6
 let core_ua = @m.xheld.xdut.xbias.xmn1.msky130_fd_pr__nfet_01v8[id] * 1e6
-let working = core_ua gt 1
+let working = (core_ua gt 1) * (load_final_v gt 0.05)
 set final_ua = $&itail_final_ua
+set final_v = $&load_final_v
 set working = $&working
 echo "itail_final_ua = $&itail_final_ua"
+echo "load_final_v = $&load_final_v"
 echo "core_ua = $&core_ua"
 echo "working = $&working"
 
 * TRANSIENT
-save @m.xramp.xdut.xmixer.xmt.msky130_fd_pr__nfet_01v8[id] @m.xheld.xdut.xmixer.xmt.msky130_fd_pr__nfet_01v8[id]
+save @m.xramp.xdut.xbias.xmpt.msky130_fd_pr__pfet_01v8[id] @m.xheld.xdut.xbias.xmpt.msky130_fd_pr__pfet_01v8[id]
++ v(vddramp) v(xramp.ifp) v(xramp.ifn) v(vddheld) v(xheld.ifp) v(xheld.ifn) v(xramp.xdut.vg) v(xheld.xdut.vg)
 tran 5n 40u 0 5n uic
 
 * SETTLING
-* A run that is still out of the 5 % band at its last point reports the full 40 us.
-let ramp_out = abs(@m.xramp.xdut.xmixer.xmt.msky130_fd_pr__nfet_01v8[id] * 1e6 / $final_ua - 1) gt 0.05
-let held_out = abs(@m.xheld.xdut.xmixer.xmt.msky130_fd_pr__nfet_01v8[id] * 1e6 / $final_ua - 1) gt 0.05
+* A run that is still out of a band at its last point reports the full 40 us.
+let ramp_load = v(vddramp) - (v(xramp.ifp) + v(xramp.ifn)) / 2
+let held_load = v(vddheld) - (v(xheld.ifp) + v(xheld.ifn)) / 2
+let ramp_out = (abs(@m.xramp.xdut.xbias.xmpt.msky130_fd_pr__pfet_01v8[id] * 1e6 / $final_ua - 1) gt 0.05) + (abs(ramp_load / $final_v - 1) gt 0.05)
+let held_out = (abs(@m.xheld.xdut.xbias.xmpt.msky130_fd_pr__pfet_01v8[id] * 1e6 / $final_ua - 1) gt 0.05) + (abs(held_load / $final_v - 1) gt 0.05)
+let ramp_out = ramp_out + (abs(v(xramp.xdut.vg) - $vg_final) gt 0.01)
+let held_out = held_out + (abs(v(xheld.xdut.vg) - $vg_final) gt 0.01)
+let ramp_out = ramp_out gt 0
+let held_out = held_out gt 0
 let settle_ramp_us = vecmax(time * ramp_out) * 1e6
 let settle_zero_state_us = vecmax(time * held_out) * 1e6
 let last = length(time) - 1

@@ -128,3 +128,138 @@ A second reading of the plan found two more cases. Both held for the plan.
        after the supply ramp and until the LO phases are running.
      - The start-up settling (3.9 to 7.2 us) and the VG run in doc/notes/vg-lo-start.rst.
        No run releases rst_n early.
+
+Findings on the first cut
+-------------------------
+
+A review of the first working chain, by reading its netlists, benches and waveforms and by
+hand arithmetic, found six more cases. The runs that cover them are in
+``doc/review_runs.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 31 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 12
+     - The mixer's output noise at 5 MHz is 34.9 nV/sqrt(Hz), mostly the quad's, against a
+       chain gain of +1.3 dB, so the DSB NF is about 27.5 dB and row nf fails.
+     - serious
+     - The pair is 2.5 times as wide at the same current density and the bleed takes the
+       added current, so the quad keeps its current, Vov0 and noise
+       (doc/notes/mixer-gain-noise.rst).
+     - Row nf (model, tt). The nominal NF is 23.6 dB on the extracted core, met against
+       26 dB but 0.6 dB over the plan's 23 dB budget (listed in signoff/pending).
+   * - 13
+     - The followers' gate capacitance on the reference tap does not follow the MIM corner,
+       and the tap units' MIM edge term does, so a chain at ff, 1.71 V, 85 C calibrates to
+       84.2 mVpp.
+     - serious
+     - Tap units of 2.83 um and a 10 pF load of narrow MIM strips with nearly the units' edge
+       share, so the followers are an eighth of the node
+       (doc/notes/reference-mim-edge.rst). A dummy MOS load was simulated and moved the
+       reference further, so it was not kept.
+     - Rows lo_amp_ff_low_supply and lo_amp_ss_high_supply (chain at ff, 1.71 V, 85 C and
+       ss, 1.89 V, -40 C). ``make detref``, ``make lodrift``.
+   * - 14
+     - The attenuator has 8.1 dB of range at ss_cold, ff_hot calibrates at code 30 of 31
+       and 50 mVpp is out of reach at tt.
+     - serious
+     - A sixth leg (12.0 to 13.2 dB, every step at most 0.41 dB), the SAR at six bits and
+       three clocks a bit, reset code 32 (doc/notes/attenuator-range.rst).
+     - ``make atten-corners``, chain code at every corner and both supply crossings,
+       hrr50 at 45 to 55 mVpp.
+   * - 15
+     - The gate path has two poles near 120 MHz while the reference is flat, so a fixed
+       filter calibrates only near 200 MHz.
+     - serious for the product
+     - The band is measured and stated. A switched filter bank is a later mode.
+     - ``make loband`` (band at each corner and crossing), stated in the README.
+   * - 16
+     - The non-tone IF bins in window B sit at -53 dBc, so HRR figures above about 55 dB are
+       bounds.
+     - minor
+     - fft.py prints the highest non-tone bin below 25 MHz as the floor and flags HRR
+       figures within 6 dB of it. The drift was the LO amplitude following the detectors'
+       recovery after the last reset, so window B moved to 1.8 to 2.2 us
+       (doc/notes/window-b-drift.rst).
+     - tests/test_fft.py (a known drift). chain floor_db and the hrrN_bound flags.
+   * - 17
+     - The quad carries the tail less the bleed, so a mirror error is magnified, and the
+       model's samples covered only the interpolator and the quad.
+     - minor
+     - The model's samples hold the whole IP, bias network included. The bleed's reference
+       is now mirrored from the tail's, so a reference error moves the quad only in
+       proportion (doc/notes/bleed-reference.rst).
+     - Row hrr_mismatch (model, 30 samples at every corner).
+
+Review of the changed design
+----------------------------
+
+The changes above (the wider pair with the shared bleed reference, the drawn core, the
+six-bit attenuator and three-clock SAR, the strip-loaded reference tap and the later window
+B) were read again, with hand arithmetic and short block benches at the worst corners and
+crossings, by a reviewer who had no part in them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 32 9 29 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - VG is charged by a 10 uA replica and carries about 77 pF through the gate, tap and
+       Q-path bias resistors once the tap has its 10 pF load. At ss_cold it is 0.9 V of
+       1.2 V 10 us after the ramp, and the start-up time reaches 13.8 us. The bench did not
+       judge VG.
+     - serious
+     - The VG replica runs at 40 uA (four times the devices and a quarter of the resistor),
+       and the start-up bench also holds VG to within 10 mV of its final value.
+     - Row startup at every corner (7.8 us at ss_cold with VG judged).
+   * - R2
+     - On the extracted core ss_cold calibrates near code 4 of 63, and ff transistors with
+       high passives would land near code 2, so the range sits at the wrong end.
+     - serious
+     - Not fixed yet. About 1 dB more loss in the fixed LO path (a longer R2, which also
+       lowers pole 2 and the LO HD7) would centre it.
+     - chain code at every corner. Listed in signoff/pending.
+   * - R3
+     - The measured detector step is about 6.3 mV for each unit of ln A, so a 0.5 mV
+       offset is about 8 % of amplitude, and tt lands at 103 mVpp. Two of 30 calibration
+       samples fall outside 85 to 115 mVpp.
+     - serious
+     - Not fixed yet. Centre the reference at 100 mVpp and cancel the preamplifier's offset
+       (input swap over two searches, or auto-zero).
+     - ``make cal-mismatch``. Listed in signoff/pending.
+   * - R4
+     - wrdata prints time to ten digits, so two time points can share a stamp, and fft.py
+       refused the chain's record at tt.
+     - serious
+     - fft.py keeps the later of two equal stamps and still fails on time that goes back.
+     - tests/test_fft.py (a repeated stamp, and a swapped pair).
+   * - R5
+     - With rp/rn at about 11.7 pF against 5.6 pF on gp/gn the reset kick is no longer
+       common to both detectors, and pk - ref moves by 0.44 of a step.
+     - minor
+     - Not fixed yet. Reset the held nodes to a replica of their settled level, or match
+       the charge to capacitance ratio on D2.
+     - ``make detkick``. Listed in signoff/pending.
+   * - R6
+     - The core row, the model's code search and its input check were still written for
+       five bits, so codes 32 to 63 would go unchecked.
+     - minor
+     - corehd runs codes 0, 32 and 63, and the model searches and accepts codes 0 to 63.
+     - Row lo_hd of consharm_core, row hrr_mismatch.
+
+Checked and found sound in the same reading: the mixer's headroom at both supply crossings,
+the bleed reference's ratios, the SAR's 19-clock sequence with one clock of reset and one of
+tracking before each strobe, the attenuator's monotonicity and steps at every corner and
+crossing, the reference per volt of supply over the cap corners (about +-3.5 %), and the
+model's algebra (eq. 10, 11 and 13 and the DSB noise factor).

@@ -2,128 +2,205 @@ Review runs
 ===========
 
 These are the runs that cover the findings of the design review, with the command that made
-each figure. Every figure comes from the schematic (kit models, estimated wire loads, no
-mismatch). A run that is not built yet is named as such.
+each figure. Unless a section says otherwise, the figures come from the make targets run on
+commit b8ef10c, which simulate the drawn core extracted (chm_core, capacitance only) and
+every other block from its schematic with estimated wire loads, without mismatch. The row
+figures of the chain, the model and the core come from ``.ci/run`` on a clean clone, as the
+README states. A run that is not built yet is named as such.
 
-Reference amplitude over corners (finding 1)
---------------------------------------------
+Reference amplitude over corners (findings 1 and 13)
+----------------------------------------------------
 
-``make detref`` prints the reference amplitude at rp/rn and the gate amplitude at code 16.
+``make detref`` prints the reference amplitude at rp/rn and the gate amplitude at code 32.
 
 ========  ==========  ===============  ====================  ===================
-corner    vdd (V)     ref (mVpp)       ref against tt        gates, code 16
+corner    vdd (V)     ref (mVpp)       ref against tt        gates, code 32
 ========  ==========  ===============  ====================  ===================
-tt        1.80        93.0             1.000                 102.0
-ss_cold   1.71        97.6             1.050                 77.4
-ff_hot    1.89        87.3             0.938                 133.8
+tt        1.80        95.6             1.000                 62.1
+ss_cold   1.71        92.6             0.969                 47.4
+ff_hot    1.89        97.9             1.024                 81.4
 ========  ==========  ===============  ====================  ===================
 
-The reference is a MIM ratio of the phases, and the supply alone would give 0.95 and 1.05.
-The rest is the follower gate capacitance in the tap node, which does not follow the MIM
-corner. The calibrated gate amplitude of the chain (``signoff sim signoff/consharm.toml
-chain --corner C``) is 98.3 mVpp at tt (code 17), 99.2 at ss_cold (code 8) and 92.1 at ff_hot
-(code 30). The crossings run is not run yet.
+The supply alone would give 0.95 and 1.05. The tap units are 2.83 um squares into a 10 pF
+load of narrow MIM strips, so the MIM edge term cancels and the followers' gate
+capacitance is an eighth of the node (doc/notes/reference-mim-edge.rst). On the
+attenuator's branch before the core was drawn, the same bench gave 0.926 of tt at ff,
+1.71 V, 85 C and 1.071 at ss, 1.89 V, -40 C. The two supply crossings are rows of their
+own on the chain (lo_amp_ff_low_supply and lo_amp_ss_high_supply).
+
+At a held code, ``make lodrift`` (schematic core, attenuator branch) gives a gate amplitude
+exactly proportional to the supply (0.55 % for 10 mV) that moves by at most 2.5 % over
+-40 to 85 C.
 
 LO harmonics at the gates (finding 2)
 -------------------------------------
 
-``make lohd`` (tt) and the same bench at ss_cold and ff_hot
-(``signoff sim signoff/consharm.toml lohd --corner C``), whole IP, detector held.
+``make lohd``, whole IP, detector held, extracted core.
 
 ========  ====  ===========  =========  =========  =========
 corner    code  gates mVpp   HD3 dBc    HD5 dBc    HD7 dBc
 ========  ====  ===========  =========  =========  =========
-tt        0     191.0        -58.2      -69.2      -50.2
-tt        16    102.0        -58.6      -67.8      -48.1
-tt        31    70.2         -58.4      -67.2      -47.2
-ss_cold   0     139.4        -61.3      -68.1      -51.7
-ss_cold   16    77.4         -58.4      -66.5      -49.4
-ss_cold   31    54.1         -57.7      -65.9      -48.3
-ff_hot    0     260.5        -54.3      -70.6      -48.4
-ff_hot    16    133.9        -58.2      -69.2      -46.5
-ff_hot    31    90.8         -59.1      -68.7      -45.7
+tt        0     163.9        -60.1      -68.1      -52.7
+tt        32    62.1         -56.0      -65.1      -48.6
+tt        63    38.1         -55.6      -64.4      -47.6
+ss_cold   0     118.4        -61.0      -67.7      -54.5
+ss_cold   32    47.4         -55.4      -64.4      -50.0
+ss_cold   63    29.5         -54.8      -63.6      -48.8
+ff_hot    0     226.2        -56.7      -68.4      -50.6
+ff_hot    32    81.4         -56.5      -65.8      -46.9
+ff_hot    63    49.4         -56.4      -65.2      -46.1
 ========  ====  ===========  =========  =========  =========
 
-Every harmonic is within the plan's -45 dBc. The worst is HD7 at ff_hot and code 31, with
-0.7 dB to spare.
-
-The attenuator sits between the poles, but R2 is not 5 times the attenuator's output
-resistance, so HD7 still moves with the code (doc/notes/filter-pole-movement.rst).
+Every harmonic is within the plan's -45 dBc. The worst is HD7 at ff_hot and code 63. The
+core's own row (lo_hd of consharm_core, the core with the attenuator's schematic) gives
+-45.9 dBc there. R2 is not 5 times the attenuator's output resistance, so HD7 still moves
+with the code (doc/notes/filter-pole-movement.rst, listed in signoff/pending). With ss
+transistors and low passives the schematic core gave -44.99 dBc at code 63, a code that
+crossing does not use (``make crossings`` on the attenuator's branch, listed).
 
 Detector and comparator offset (finding 3)
 ------------------------------------------
 
-``make cal-mismatch`` is not built yet. The comparator alone decides every input of
-+-0.25 mV and +-2 mV correctly (``signoff sim signoff/consharm.toml comp --corner tt``:
-comp_errors 0, preamp gain 14.1, delay 0.51 ns, 41 uW). From the kit's Vth mismatch
-coefficients the detector and comparator together come to about 1.35 mV 3-sigma, against the
-plan's 0.5 mV. This is an estimate, not a Monte Carlo run.
+``make cal-mismatch`` (30 fixed-seed samples at tt, whole IP with the SAR, schematic core,
+attenuator branch) gives a calibrated amplitude of 104.1 mVpp mean and 7.8 mVpp sigma, from
+84.3 to 128.6 mVpp over codes 8 to 22. Two samples fall outside 85 to 115 mVpp. The spread
+is about 0.45 mV of detector and comparator offset at 1 sigma, against the plan's 0.5 mV at
+3 sigma (doc/notes/calibration-offset.rst). Open, and listed in signoff/pending.
 
 Reset kick (finding 4)
 ----------------------
 
 ``make detkick`` (tt, whole IP at code 16 and 17, det_rst toggling with the SAR's timing
-against held low).
+against held low) gives pk - ref at the strobe 0.040 mV apart, 0.28 of the 0.141 mV code
+step, where the plan allows a tenth. The 10 pF reference load makes rp/rn about twice the
+capacitance of gp/gn, so the same follower charge kicks the two nodes differently. On the
+attenuator's branch with the schematic core it was 0.44 of a step. It is a fixed offset of
+well under 1 % in amplitude, part of every calibrated figure of the chain. Open, and listed
+in signoff/pending.
 
-pk - ref at the strobe is 0.298 mV with det_rst toggling and 0.291 mV with it held, a
-difference of 0.008 mV. One code step (16 to 17) moves pk by 0.201 mV, so the kick is 0.04 of
-a step, within the plan's tenth. The first detector cut, driven from a stand-in gate network
-and a reference tap with a different node, gave 0.27 of a step. Matching the tap node to the
-gate node (capacitance and Rb) made the kick common to D1 and D2.
+Quad flicker and noise (findings 5 and 12)
+------------------------------------------
 
-Quad flicker (finding 5)
-------------------------
+``make mixnoise`` (tt, .noise at the DC operating point, gates at VG, 5 MHz): the output
+density is 36.4 nV/sqrt(Hz), of which the quad gives 15.3 nV/sqrt(Hz) of flicker and
+31.6 nV/sqrt(Hz) of channel noise (a ratio of 0.48, within the plan's one half) and the
+loads 9.7 nV/sqrt(Hz).
 
-``make mixnoise`` (tt, .noise at the DC operating point, gates at VG, 5 MHz).
+The DSB NF is the model's estimate (row nf, ``.ci/run``). Before the pair was widened the
+model gave 27.0 dB on the schematic mixer at tt, close to the review's 27.5 dB
+(doc/notes/mixer-gain-noise.rst).
 
-The four quad devices give 14.2 nV/sqrt(Hz) of flicker and 30.4 nV/sqrt(Hz) of channel
-thermal noise at the output, a ratio of 0.47 in density (0.22 in power), within the plan's
-one half. The output density is 34.9 nV/sqrt(Hz), and the poly loads give 9.7 nV/sqrt(Hz),
-as expected of two 3 kohm resistors. The NF row needs the model, which is not built yet.
+Quad Vov0 and headroom over corners (finding 6)
+-----------------------------------------------
 
-Attenuator at ss_cold (finding 8)
----------------------------------
+``signoff sim signoff/consharm.toml mixer --corner C`` (schematic mixer, clean 100 mVpp
+LO), on commit 2960037 for tt and ss_cold and b8ef10c for ff_hot:
 
-``make atten-ss`` (.ac at 200 MHz over the 32 codes, then a transient at the code nearest
-100 mVpp).
+========  =========  =========  ===========  ===========  =========
+corner    quad (uA)  Vov0 (mV)  tail margin  pair margin  gain (dB)
+========  =========  =========  ===========  ===========  =========
+tt        56.8       103.6      137 mV       138 mV       5.6
+ss_cold   45.2       63.5       126 mV       121 mV       8.5
+ff_hot    70.6       146.8      141 mV       102 mV       3.1
+========  =========  =========  ===========  ===========  =========
 
-=====================  =========  =========
-figure                 ss_cold    tt
-=====================  =========  =========
-monotonic              yes        yes
-range (dB)             8.09       8.53
-smallest step (dB)     0.170      0.179
-largest step, 8-24     0.306      0.320
-code nearest 100 mVpp  8          16
-switch HD3 (dBc)       -78.1      -88.4
-=====================  =========  =========
+The ff_hot run predates the VG replica's final resistor, which raised VG by about 40 mV and
+so the pair margin by about as much.
 
-The switch HD3 is what the switches add. The line itself carries -49.5 dBc of HD3 from the
-gate load at that node. The range is below the plan's 10 dB (listed in signoff/pending),
-which leaves ff_hot calibrating at code 30 of 31.
+Attenuator (findings 8, 10 and 14)
+----------------------------------
 
-Start-up (second review, case 1)
---------------------------------
+``signoff sim signoff/consharm.toml atten --corner C`` (.ac at 200 MHz over the 64 codes,
+then a transient at the code nearest 100 mVpp).
 
-``make startup-corners`` starts the whole IP twice in one transient, once on a 1 us ramp from
-zero and once with the supply up and the core held at zero current, and judges both against
-the operating point of the working bias.
+=====================  =========  =========  =========
+figure                 tt         ss_cold    ff_hot
+=====================  =========  =========  =========
+monotonic              yes        yes        yes
+range (dB)             12.5       12.0       13.0
+smallest step (dB)     0.107      0.104      0.110
+largest step (dB)      0.386      0.364      0.408
+largest step in use    0.343      0.330      0.360
+code nearest 100 mVpp  13         4          23
+switch HD3 (dBc)       -88.2      -80.3      -94.6
+=====================  =========  =========  =========
 
-========  ===========  ==============  ===================  =========
-corner    final (uA)   ramp (us)       zero state (us)      reached
-========  ===========  ==============  ===================  =========
-tt        556.6        5.22            4.48                 1
-ss_cold   416.3        7.21            6.42                 1
-ff_hot    730.0        3.90            3.22                 1
-========  ===========  ==============  ===================  =========
+At ss_cold the extracted core calibrates at code 4, one code more than the plan's three
+from the end. With ff transistors and high passives ``make loband`` on the schematic core
+put the calibration at code 6, which the core's 1.2 dB of extracted loss would take to about
+code 2. This is listed in signoff/pending.
 
-With the start-up device's gate tied to vss in a copy of the project, the same bench at tt
-gives reached 0 and settle_us 40 (the whole run) for both starts.
+LO band (finding 15)
+--------------------
+
+``make loband`` (.ac of the LO path over every code from 50 to 600 MHz, with the detectors'
+balance ratio taken from a transient at 200 MHz):
+
+=========  =============  ==============  ================
+corner     band low       band high       code at 200 MHz
+=========  =============  ==============  ================
+tt         below 50 MHz   290 MHz         12
+ss_cold    below 50 MHz   237.5 MHz       5
+ff_hot     52.5 MHz       360 MHz         21
+=========  =============  ==============  ================
+
+The band common to the corners is about 52.5 to 237.5 MHz on the extracted core.
+
+Analysis floor (finding 16)
+---------------------------
+
+The chain run held to 2.6 us at tt (first-cut attenuator, schematic core) gave the highest
+non-tone IF bin at -52.3 dBc with window B at 1.4 us, -59.7 dBc from 1.6 us, -65.4 dBc
+from 1.8 us and -73.0 dBc from 2.2 us (doc/notes/window-b-drift.rst). Window B now runs
+from 1.8 to 2.2 us, and the chain prints floor_db and a bound flag for each HRR figure.
+
+Mismatch (finding 17)
+---------------------
+
+Row hrr_mismatch runs the model over 30 fixed-seed samples at every corner, with the whole
+IP in each sample. The shared bleed reference cut the spread of the quad's load drop over
+30 tt samples from 8 to 442 mV to 233 to 449 mV and the NF's from 21.0 to 28.2 dB to
+22.4 to 24.6 dB (doc/notes/bleed-reference.rst).
+
+Start-up (second review, case 1, and R1)
+----------------------------------------
+
+``signoff sim signoff/consharm.toml startup --corner C`` starts the whole IP twice in one
+transient, once on a 1 us ramp from zero and once with the supply up and the core held at
+zero current, and judges the bias output, the quad's load drop (within 5 %) and VG
+(within 10 mV) against the operating point of the working bias. The figures are in the
+README's table. With the start-up device's gate tied to vss (the planted fault
+fault_startup_gate) the row startup fails in the faults check of ``.ci/run``; at tt both
+starts end at 40 us with reached 0.
 
 Early calibration (second review, case 2)
 -----------------------------------------
 
-No run releases rst_n early. The bias settles 3.9 to 7.2 us after the ramp (above), while a
-search takes 1 us, and with the LO started from 0 V VG was still 0.15 V high 2 us later
+No run releases rst_n early. The bias settles within the start-up time above, while a
+search takes 0.95 us, and with the LO started from 0 V VG was still 0.15 V high 2 us later
 (doc/notes/vg-lo-start.rst). The rule on rst_n is stated in the SAR's port description and in
 the README.
+
+Crossings
+---------
+
+``make crossings`` ran each block's shortest bench at ss, 1.71 V, -40 C; ff, 1.71 V, 85 C; ss
+transistors with low passives and ff transistors with high passives. It was run on the
+attenuator's branch, before the core was drawn and the mixer widened, so its mixer and
+start-up figures are of the first-cut mixer.
+
+=====================  ================  ================  ================  ================
+block (bench)          ss_cold           ff, 1.71 V        ss, rc low        ff, rc high
+=====================  ================  ================  ================  ================
+attenuator (atten)     12.0 dB, 0.37     13.1 dB, 0.41     12.8 dB, 0.39     12.3 dB, 0.38
+reference (detref)     0.969 of tt       0.926             0.914             1.081
+LO path (lohd, worst)  -48.1 dBc         -45.3 dBc         -44.99 dBc        -48.4 dBc
+comparator (comp)      0 errors          0 errors          0 errors          0 errors
+bias (startup)         reached           reached           reached           reached
+mixer LO high-pass     8.5 MHz           12.9 MHz          13.7 MHz          7.9 MHz
+calibration (loband)   100.2 mVpp        89.3 mVpp         92.7 mVpp         111.0 mVpp
+=====================  ================  ================  ================  ================
+
+The attenuator figures are range and largest step. Two cases miss the plan and are listed
+in signoff/pending: HD7 at code 63 with ss transistors and low passives (0.01 dB over), and
+the gate high-pass at 7.9 MHz with ff transistors and high passives.

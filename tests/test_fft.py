@@ -125,3 +125,78 @@ def test_short_run_fails(tmp_path):
 def test_unknown_bench_fails(tmp_path):
     code, _, _ = run(tmp_path, "nothing")
     assert code == 2
+
+
+def drift_case(folder, hrr, drift):
+    # The desired tone's amplitude drifts by drift (a fraction) across window B, as a gain
+    # that is still settling does; that spreads it into the bins beside it.
+    ramp = lambda t: 1.0 + drift * np.clip((t - 1.8e-6) / 0.4e-6, 0.0, 1.0)
+    plain = tones([(fft.HARMONIC_IF_HZ[n], 0.01 * 10 ** (-hrr[n] / 20)) for n in (3, 5, 7)])
+    ifd = lambda t: tones([(5e6, 0.01)])(t) * ramp(t) + plain(t)
+    write_waves(os.path.join(folder, "chain.dat"), ifd, tones([(200e6, 0.05)]),
+                tones([(205e6, 0.02), (1420e6, 0.018)]))
+
+
+def test_floor_of_a_drift(tmp_path):
+    # A 3 % linear amplitude ramp over the window puts its nearest sidebands near -45 dBc.
+    drift_case(tmp_path, {3: 60.0, 5: 42.0, 7: 35.0}, 0.03)
+    code, figures, _ = run(tmp_path)
+    assert code == 0
+    assert -47.0 < figures["floor_db"] < -43.0
+    assert figures["floor_limit_mhz"] == 25.0
+    assert figures["hrr3_bound"] == 1.0 and figures["hrr5_bound"] == 1.0
+    assert figures["hrr7_bound"] == 0.0 and figures["hrr_min_bound"] == 0.0
+
+
+def test_clean_record_has_a_low_floor(tmp_path):
+    drift_case(tmp_path, {3: 60.0, 5: 42.0, 7: 35.0}, 0.0)
+    _, figures, _ = run(tmp_path)
+    assert figures["floor_db"] < -100
+    assert figures["hrr3_bound"] == 0.0 and figures["hrr_min_bound"] == 0.0
+    # Window A's 5 MHz bins below 25 MHz are all tones, so its floor is read to 50 MHz.
+    assert figures["floor_limit_uncal_mhz"] == 50.0
+
+
+@pytest.mark.parametrize("first, second", [(3e-5, 1e-6), (1e-6, 3e-5)])
+def test_floor_is_the_highest_bin(tmp_path, first, second):
+    ifd = tones([(5e6, 0.01), (2.5e6, first), (17.5e6, second)])
+    write_waves(os.path.join(tmp_path, "chain.dat"), ifd, tones([(200e6, 0.05)]),
+                tones([(205e6, 0.02), (1420e6, 0.018)]))
+    _, figures, _ = run(tmp_path)
+    assert figures["floor_db"] == pytest.approx(20 * math.log10(3e-5 / 0.01), abs=0.05)
+
+
+def rewrite_rows(path, change):
+    with open(path) as handle:
+        lines = handle.readlines()
+    change(lines)
+    with open(path, "w") as handle:
+        handle.writelines(lines)
+
+
+def test_repeated_time_stamp_is_read(tmp_path):
+    # Two time points closer than wrdata's ten digits print the same stamp.
+    chain_case(tmp_path, {3: 41.0, 5: 35.0, 7: 38.0})
+    path = os.path.join(tmp_path, "chain.dat")
+
+    def repeat(lines):
+        stamp = lines[5000].split()[0]
+        fields = lines[5001].split()
+        lines[5001] = " ".join([stamp] + fields[1:]) + "\n"
+
+    rewrite_rows(path, repeat)
+    code, figures, _ = run(tmp_path)
+    assert code == 0
+    assert figures["hrr3_db"] == pytest.approx(41.0, abs=0.05)
+
+
+def test_time_going_backwards_fails(tmp_path):
+    chain_case(tmp_path, {3: 41.0, 5: 35.0, 7: 38.0})
+    path = os.path.join(tmp_path, "chain.dat")
+
+    def swap(lines):
+        lines[5000], lines[5001] = lines[5001], lines[5000]
+
+    rewrite_rows(path, swap)
+    code, figures, message = run(tmp_path)
+    assert code != 0 and not figures and "backwards" in message

@@ -14,3 +14,8 @@ Fix
    runs only while the SAR searches, window A is 200 ns and the step is held at 20 ps. A 40 ps
    step was tried and moved HRR7 by 4.5 dB, so it was not kept. The chain now takes 4.5 to
    5 minutes at tt in CI.
+
+   With the core drawn and simulated extracted, window B moved to 1.8 to 2.2 us and the
+   attenuator at six bits, one chain run takes 8 to 11 minutes of one thread in CI (``.ci/run``
+   on commit 2960037, five chain runs beside the model's 91). The whole CI run took 19.9
+   minutes on 8 cores.
