@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ff_hot
 
 .PHONY: all build sar interp gmid layout layout-png logic sim test pytest signoff pending \
         detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift \
-        chain-crossings crossings cal-mismatch clean
+        chain-crossings crossings cal-mismatch flow clean
 
 all: build
 
@@ -38,6 +38,9 @@ logic: build/logic/chm_sar_tb
 build/logic/chm_sar_tb: rtl/chm_sar.sv tb/chm_sar_tb.sv
 	@mkdir -p build/logic
 	@iverilog -g2012 -o $@ rtl/chm_sar.sv tb/chm_sar_tb.sv
+
+flow:
+	flow/run.sh
 
 # CHAIN
 sim: build
