@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ff_hot
 
 .PHONY: all build sar interp gmid layout layout-png logic sim test pytest signoff pending \
         detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift \
-        chain-crossings crossings cal-mismatch flow clean
+        chain-crossings crossings cal-mismatch datasheet flow clean
 
 all: build
 
@@ -115,6 +115,16 @@ cal-mismatch: build
 chain-crossings: build
 	$(SIGNOFF) sim $(CONFIG) chain --corner ff_hot --at vdd=1.71
 	$(SIGNOFF) sim $(CONFIG) chain --corner ss_cold --at vdd=1.89
+
+# DATASHEET
+# The model's sweeps at the three corners, one at a time on each of three workers, then the
+# plots in doc/. The plots need matplotlib.
+datasheet: build
+	@mkdir -p build/datasheet
+	@for corner in $(CORNERS); do echo $$corner; done | \
+	  xargs -P 3 -I CORNER sh -c '$(SIGNOFF) sim $(CONFIG) datasheet --corner CORNER --out build/datasheet/CORNER \
+	    > build/datasheet/CORNER.log 2>&1 || { echo "datasheet CORNER: failed, see build/datasheet/CORNER.log"; exit 1; }'
+	$(PYTHON) -m model.plots build/datasheet doc
 
 clean:
 	rm -rf build

@@ -126,6 +126,26 @@ def floor_figures(if_spectrum, resolution, desired, tone_bins, figures):
     return result
 
 
+def agree_figures(waves, start, length, lo_hz):
+    """HRR3 of the two-tone agreement run at fLO + 5 and 3 fLO + 10 MHz, with its floor."""
+    time = waves["time"]
+    if_spectrum, resolution = spectrum(time, waves["ifd"], start, length)
+    lo_spectrum, _ = spectrum(time, waves["lod"], start, length)
+    rf_spectrum, _ = spectrum(time, waves["rfd"], start, length)
+    desired = tone(if_spectrum, resolution, DESIRED_IF_HZ)
+    third = tone(if_spectrum, resolution, HARMONIC_IF_HZ[3])
+    tone_bins = {int(round(f / resolution)) for f in (DESIRED_IF_HZ, HARMONIC_IF_HZ[3])}
+    bins = [i for i in range(1, int(math.ceil(FLOOR_LIMIT_HZ / resolution))) if i not in tone_bins]
+    figures = {
+        "hrr3_db": db(desired / third),
+        "gain_db": db(desired / tone(rf_spectrum, resolution, lo_hz + DESIRED_IF_HZ)),
+        "lo_amp_mvpp": 2e3 * tone(lo_spectrum, resolution, lo_hz),
+        "floor_db": db(float(np.max(if_spectrum[bins])) / desired),
+    }
+    figures["hrr3_bound"] = float(figures["hrr3_db"] > -figures["floor_db"] - BOUND_MARGIN_DB)
+    return figures
+
+
 def iip3_figures(waves, start, length, tone_dbm):
     """IIP3 from two tones at fLO + 6 and + 10 MHz and their products at 2 and 14 MHz."""
     if_spectrum, resolution = spectrum(waves["time"], waves["ifd"], start, length)

@@ -29,20 +29,39 @@ rsn rsn rfn 25
 * their own bias. It is an open circuit to .ac and .noise.
 ilo xdut.gn xdut.gp dc 0
 
+* QUAD CURRENT SHIFT
+* Current taken from both quad source nodes adds to the quad's current and raises its
+* gate-source voltage. It is zero unless the run moves Vov0.
+ishp xdut.xp 0 dc 0
+ishn xdut.xn 0 dc 0
+
 .include $ROOT/benches/include/code.inc
 
 .control
 set noaskquit
 
+* LO FREQUENCY
+* Every setting in capitals is written into the deck by the model's driver.
+alterparam lo_hz = $LO_HZ
+reset
+
 * CODE SEARCH
-* A binary search on the .ac gate amplitude finds the highest code still at or above
-* 100 mVpp, and that code and the next are then compared. The bits are altered without a
-* reset, so each operating point starts from the last one.
+* A binary search on the .ac gate amplitude finds the highest code still at or above the
+* target, and that code and the next are then compared. The bits are altered without a
+* reset, so each operating point starts from the last one. A fixed code skips the search.
 op
 let vhigh = v(vsrc)
 set vhigh = "$&vhigh"
-set code = 0
-foreach step 32 16 8 4 2 1 0 1
+set lo_hz = $LO_HZ
+set target = $TARGET_MVPP
+set code = $FIXED_CODE
+if $code < 0
+  set code = 0
+  set steps = ( 32 16 8 4 2 1 0 1 )
+else
+  set steps = ( 0 )
+end
+foreach step $steps
   if $step = 0
     set low = $code
   end
@@ -63,15 +82,15 @@ foreach step 32 16 8 4 2 1 0 1
   alter vbit3 dc = $&bit3
   alter vbit4 dc = $&bit4
   alter vbit5 dc = $&bit5
-  ac lin 1 200meg 200meg
+  ac lin 1 $lo_hz $lo_hz
   let amp = 2e3 * mag(v(xdut.gp) - v(xdut.gn))
   echo "scan $trial $&amp"
-  let error = abs(amp - 100)
+  let error = abs(amp - $target)
   if $step = 0
     set low_error = "$&error"
   end
   if $step > 1
-    if amp >= 100
+    if amp >= $target
       set code = $trial
     end
   end
@@ -81,28 +100,32 @@ foreach step 32 16 8 4 2 1 0 1
         set code = $trial
       end
     else
-      if amp >= 100
+      if amp >= $target
         set code = $trial
       end
     end
   end
   destroy all
 end
+echo "lo_hz $lo_hz"
+echo "target $target"
+echo "fixed $FIXED_CODE"
 echo "code $code"
 
 * LO TRANSIENT
 * The phases start switching at 5 ns from their running bias, so the gates start close to
 * their running state. The first 30 ns are dropped and the next five LO periods are kept,
-* which gives the amplitude within 0.3 % of a 100 ns settle.
+* which at 200 MHz gives the amplitude within 0.3 % of a 100 ns settle.
 alterparam code = $code
 reset
 save v(xdut.gp) v(xdut.gn)
-tran 20p 55n 30n 20p
+let stop = 30e-9 + 5 / $lo_hz
+tran 20p $&stop 30n 20p
 linearize v(xdut.gp) v(xdut.gn)
 let last = length(time) - 2
 let t = time[0, last]
 let lod = v(xdut.gp)[0, last] - v(xdut.gn)[0, last]
-let w = 2 * pi * 200e6
+let w = 2 * pi * $lo_hz
 let c1 = 2 * mean(lod * cos(w * t))
 let s1 = 2 * mean(lod * sin(w * t))
 let c3 = 2 * mean(lod * cos(3 * w * t))
@@ -132,6 +155,42 @@ alter @vph7[acmag] = 0
 alter @vrfp[acmag] = 0.5
 alter @vrfn[acmag] = 0.5
 
+* VOV0 SHIFT
+* The quad's gate-source voltage at rest is moved by the shift with the gates held at VG,
+* in three secant steps on the current taken from the source nodes. Body effect then moves
+* Vov0 slightly more than the gate-source voltage.
+set shift = $VGS_SHIFT_MV
+op
+let vgs_rest = (v(xdut.gp) + v(xdut.gn) - v(xdut.xp) - v(xdut.xn)) / 2
+set vgs_rest = "$&vgs_rest"
+destroy all
+set pull = 0
+if abs($shift) > 0
+  set pull_old = 0
+  let miss_old = -1e-3 * $shift
+  set miss_old = "$&miss_old"
+  let pull = 20e-6 * $shift / abs($shift)
+  set pull = "$&pull"
+  foreach iteration 1 2 3
+    alter ishp dc = $pull
+    alter ishn dc = $pull
+    op
+    let vgs = (v(xdut.gp) + v(xdut.gn) - v(xdut.xp) - v(xdut.xn)) / 2
+    let miss = vgs - $vgs_rest - 1e-3 * $shift
+    let next = $pull - miss * ($pull - $pull_old) / (miss - $miss_old)
+    set pull_old = $pull
+    set miss_old = "$&miss"
+    set pull = "$&next"
+    destroy all
+  end
+  alter ishp dc = $pull
+  alter ishn dc = $pull
+end
+op
+let vgs = (v(xdut.gp) + v(xdut.gn) - v(xdut.xp) - v(xdut.xn)) / 2
+echo "vgs $vgs_rest $&vgs $pull"
+destroy all
+
 * GATE RESISTANCE
 alter ilo dc = 10u
 op
@@ -142,7 +201,8 @@ destroy all
 * RF PATH AT REST
 * The quad's source nodes against the RF pins at the IF and at each harmonic plus the IF.
 alter ilo dc = 0
-ac lin 8 5meg 1405meg
+let top = 5e6 + 7 * $lo_hz
+ac lin 8 5meg $&top
 let pins = v(rfp) - v(rfn)
 let sources = (v(xdut.xp) - v(xdut.xn)) / pins
 foreach index 0 1 3 5 7
@@ -156,9 +216,18 @@ end
 destroy all
 
 * QUAD SWEEP
-* Eleven gate offsets at the Chebyshev-Lobatto points of the calibrated amplitude, each with
-* the RF-to-IF transfer and the output noise at the IF. At both ends and at rest, the same at
-* the upper sideband too.
+* Eleven gate offsets at the Chebyshev-Lobatto points of the sweep amplitude (the LO's own
+* unless the run sets one), each with the RF-to-IF transfer and the output noise at the IF.
+* At both ends and at rest, the same at the upper sideband too.
+if $SWEEP_MVPP > 0
+  let amplitude = $SWEEP_MVPP / 2e3
+  set amplitude = "$&amplitude"
+end
+echo "sweep $amplitude"
+let upper = $lo_hz + 5e6
+set upper = "$&upper"
+let wide = 2 * $lo_hz + 5e6
+set wide = "$&wide"
 foreach k 0 1 2 3 4 5 6 7 8 9 10
   let offset = $amplitude * cos(pi * $k / 10)
   if $k = 5
@@ -174,7 +243,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10
     echo "ifdrop $&drop"
     destroy all
   end
-  ac lin 3 5meg 405meg
+  ac lin 3 5meg $wide
   let transfer = (v(ifp) - v(ifn)) / (v(rfp) - v(rfn))
   let transfer_re = real(transfer[0])
   let transfer_im = imag(transfer[0])
@@ -190,9 +259,9 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10
   echo "point $k 5e6 $vd $if_re $if_im $&density"
   destroy all
   if $k = 0 | $k = 5 | $k = 10
-    noise v(ifp,ifn) vrfp lin 1 205e6 205e6
+    noise v(ifp,ifn) vrfp lin 1 $upper $upper
     let density = onoise_spectrum
-    echo "point $k 205e6 $vd $upper_re $upper_im $&density"
+    echo "point $k $upper $vd $upper_re $upper_im $&density"
     destroy all
   end
 end

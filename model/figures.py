@@ -1,12 +1,39 @@
 import numpy as np
 
 from . import theory
-from .readout import EDGE_POINTS, IF_HZ, LO_HZ, POINTS
+from .readout import EDGE_POINTS, IF_HZ, POINTS
 
 
 def rf_response(inputs, n):
     """Quad source drive at the nth harmonic's tone relative to the fundamental's."""
-    return inputs.sources[n * LO_HZ + IF_HZ] / inputs.sources[LO_HZ + IF_HZ]
+    return inputs.sources[inputs.tone_hz(n)] / inputs.sources[inputs.tone_hz(1)]
+
+
+def coefficients(inputs):
+    """a(n,1) of the quad's IF transfer, from the sweep that spans the sweep amplitude."""
+    offsets = [inputs.offsets[(k, IF_HZ)] for k in range(POINTS)]
+    transfers = [inputs.transfers[(k, IF_HZ)] for k in range(POINTS)]
+    return theory.taylor_coefficients(offsets, transfers, inputs.sweep)
+
+
+def rejection(inputs, a, amplitude):
+    """Linear HRRn of eq. 14 at an LO amplitude within the sweep, the quad's and the LO's
+    terms at their worst phase. The LO's own harmonics are scaled with its fundamental, as
+    the attenuator scales them."""
+    scale = amplitude / inputs.amplitude
+    return {n: theory.hrr(a, amplitude, n, abs(inputs.lo[n]) * scale, rf_response(inputs, n))
+            for n in theory.HARMONICS}
+
+
+def vector_rejection(inputs, a, amplitude):
+    """Linear HRRn with the LO's harmonics at their own phases, for comparison with a
+    transient. The transfer is taken through the whole gate waveform, so the LO terms see the
+    quad's slope along the cycle rather than at rest."""
+    scale = amplitude / inputs.amplitude
+    harmonics = {n: inputs.lo[n] * scale for n in theory.LO_ORDERS}
+    wanted = theory.waveform_conversion(a, harmonics, 1)
+    return {n: abs(wanted / (theory.waveform_conversion(a, harmonics, n) * rf_response(inputs, n)))
+            for n in theory.HARMONICS}
 
 
 def lo_average(values):
@@ -17,22 +44,20 @@ def lo_average(values):
 
 
 def evaluate(inputs, kelvin):
-    amplitude = inputs.amplitude
+    amplitude = inputs.sweep
     sweep = [(k, IF_HZ) for k in range(POINTS)]
-    offsets = [inputs.offsets[key] for key in sweep]
     transfers = np.array([inputs.transfers[key] for key in sweep])
 
     # HRR
     # The transfer is taken at the IF with the quad static, so the RF path's gain at the tone
     # is applied relative to its gain at the IF.
-    a = theory.taylor_coefficients(offsets, transfers, amplitude)
-    hrr = {}
-    for n in theory.HARMONICS:
-        hrr[n] = theory.hrr(a, amplitude, n, abs(inputs.lo[n]), rf_response(inputs, n))
+    a = coefficients(inputs)
+    hrr = rejection(inputs, a, amplitude)
+    vector = vector_rejection(inputs, a, amplitude)
     quad_hrr3 = theory.hrr(a, amplitude, 3)
 
     # GAIN
-    fundamental = inputs.sources[LO_HZ + IF_HZ] / inputs.sources[IF_HZ]
+    fundamental = inputs.sources[inputs.tone_hz(1)] / inputs.sources[IF_HZ]
     gain = theory.gain(a, amplitude, fundamental)
 
     # NOISE
@@ -48,7 +73,7 @@ def evaluate(inputs, kelvin):
     if_density = max(lo_average(powers) - lo_average(swings) * input_if, 0.0)
     offset_leak = abs(lo_average(transfers)) ** 2 * input_if
 
-    upper = LO_HZ + IF_HZ
+    upper = inputs.upper_hz
     top, rest, bottom = EDGE_POINTS
     edge_powers = [inputs.densities[(k, upper)] ** 2 for k in (top, rest, bottom)]
     edge_swings = [abs(inputs.transfers[(k, upper)]) ** 2 for k in (top, rest, bottom)]
@@ -70,11 +95,18 @@ def evaluate(inputs, kelvin):
         "gain_db": theory.db20(gain),
         "nf_dsb_db": theory.db10(factor),
         "code": inputs.code,
-        "lo_amp_mvpp": 2e3 * amplitude,
-        "lo_hd3_dbc": theory.db20(abs(inputs.lo[3]) / amplitude),
-        "lo_hd5_dbc": theory.db20(abs(inputs.lo[5]) / amplitude),
-        "lo_hd7_dbc": theory.db20(abs(inputs.lo[7]) / amplitude),
+        "lo_amp_mvpp": 2e3 * inputs.amplitude,
+        "sweep_mvpp": 2e3 * amplitude,
+        "lo_mhz": inputs.lo_hz / 1e6,
+        "vgs_rest_mv": 1e3 * inputs.vgs[1],
+        "vgs_shift_mv": 1e3 * (inputs.vgs[1] - inputs.vgs[0]),
+        "lo_hd3_dbc": theory.db20(abs(inputs.lo[3]) / inputs.amplitude),
+        "lo_hd5_dbc": theory.db20(abs(inputs.lo[5]) / inputs.amplitude),
+        "lo_hd7_dbc": theory.db20(abs(inputs.lo[7]) / inputs.amplitude),
         "quad_hrr3_db": theory.db20(quad_hrr3),
+        "hrr3_vector_db": theory.db20(vector[3]),
+        "hrr5_vector_db": theory.db20(vector[5]),
+        "hrr7_vector_db": theory.db20(vector[7]),
         "if_drop_mv": 1e3 * inputs.if_drop,
         "rf_rolloff_db": theory.db20(abs(rf_response(inputs, 7))),
         "noise_aliasing": aliasing,

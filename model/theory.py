@@ -5,6 +5,8 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 T0_KELVIN = 290.0
 HARMONICS = (3, 5, 7)
+LO_ORDERS = (1, 3, 5, 7)
+PHASE_POINTS = 4096
 
 
 # COEFFICIENTS
@@ -44,6 +46,14 @@ def lo_term(a, lo_harmonic):
     return a[1] / 2 * lo_harmonic
 
 
+def rejection(wanted_a, unwanted_a, amplitude, n, lo_harmonic=0.0):
+    """Eq. 14 with separate coefficients for the wanted tone and the tone at the nth harmonic,
+    each holding its own RF path's response. The two unwanted terms add in magnitude."""
+    wanted = abs(conversion(wanted_a, amplitude, 1))
+    unwanted = abs(conversion(unwanted_a, amplitude, n)) + abs(lo_term(unwanted_a, lo_harmonic))
+    return wanted / unwanted
+
+
 def hrr(a, amplitude, n, lo_harmonic=0.0, response=1.0):
     """Eq. 14 with the RF path's response at the nth harmonic relative to the fundamental.
 
@@ -52,6 +62,16 @@ def hrr(a, amplitude, n, lo_harmonic=0.0, response=1.0):
     wanted = abs(conversion(a, amplitude, 1))
     unwanted = (abs(conversion(a, amplitude, n)) + abs(lo_term(a, lo_harmonic))) * abs(response)
     return wanted / unwanted
+
+
+def waveform_conversion(a, harmonics, n):
+    """Complex IF amplitude from a unit RF tone at the nth LO harmonic, with the gates driven
+    by the LO waveform sum of Re(h_k e^(j k theta)) instead of a pure cosine. For a pure
+    cosine of amplitude A it equals the eq. 10 sum."""
+    theta = 2 * math.pi * np.arange(PHASE_POINTS) / PHASE_POINTS
+    gate = sum((value * np.exp(1j * k * theta)).real for k, value in harmonics.items())
+    transfer = np.polynomial.polynomial.polyval(gate, a)
+    return np.mean(transfer * np.exp(-1j * n * theta))
 
 
 # GAIN

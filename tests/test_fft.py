@@ -200,3 +200,37 @@ def test_time_going_backwards_fails(tmp_path):
     rewrite_rows(path, swap)
     code, figures, message = run(tmp_path)
     assert code != 0 and not figures and "backwards" in message
+
+
+# AGREEMENT RUN
+def agree_waves(folder, hrr3, spur=None, lo_hz=70e6, desired=0.01, rf=0.02):
+    pairs = [(5e6, desired), (10e6, desired * 10 ** (-hrr3 / 20))]
+    if spur:
+        pairs.append(spur)
+    path = os.path.join(folder, "agree.dat")
+    write_waves(path, tones(pairs), tones([(lo_hz, 0.24)]), tones([(lo_hz + 5e6, rf), (3 * lo_hz + 10e6, rf)]),
+                stop=0.61e-6)
+    return fft.read_waveforms(path)
+
+
+def test_agree_known_answer(tmp_path):
+    waves = agree_waves(tmp_path, 22.0, spur=(17.5e6, 0.01 * 10 ** (-60 / 20)))
+    figures = fft.agree_figures(waves, 0.2e-6, 0.4e-6, lo_hz=70e6)
+    assert figures["hrr3_db"] == pytest.approx(22.0, abs=0.05)
+    assert figures["lo_amp_mvpp"] == pytest.approx(480.0, rel=1e-3)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.5), abs=0.02)
+    assert figures["floor_db"] == pytest.approx(-60.0, abs=0.1)
+    assert figures["hrr3_bound"] == 0.0
+
+
+def test_agree_floor_bound(tmp_path):
+    waves = agree_waves(tmp_path, 22.0, spur=(12.5e6, 0.01 * 10 ** (-25 / 20)))
+    figures = fft.agree_figures(waves, 0.2e-6, 0.4e-6, lo_hz=70e6)
+    assert figures["floor_db"] == pytest.approx(-25.0, abs=0.1)
+    assert figures["hrr3_bound"] == 1.0
+
+
+def test_agree_frequency_off_grid(tmp_path):
+    waves = agree_waves(tmp_path, 22.0)
+    with pytest.raises(fft.BadInput):
+        fft.agree_figures(waves, 0.2e-6, 0.4e-6, lo_hz=71e6)

@@ -112,6 +112,40 @@ def test_lo_purity_adds_to_quad_term():
     assert both < min(quad, 10 ** 2.5)
 
 
+def test_waveform_conversion_of_a_pure_cosine():
+    # For a pure cosine the conversion through the gate waveform is the eq. 10 sum.
+    a = np.array([0, 2.0, 0, 30.0, 0, -400.0])
+    amplitude = 0.05
+    for n in (1, 3, 5):
+        through_waveform = theory.waveform_conversion(a, {1: amplitude}, n)
+        assert through_waveform.real == pytest.approx(theory.conversion(a, amplitude, n), rel=1e-9)
+
+
+def test_waveform_lo_harmonic_at_its_phase():
+    # A linear quad converts the tone at 3 fLO only through the LO's own third harmonic, by
+    # a1 h3 / 2 at the phase of h3, and leaves the fundamental at a1 A / 2.
+    a = np.array([0, 4.0])
+    harmonics = {1: 0.05, 3: 0.001j}
+    assert theory.waveform_conversion(a, harmonics, 1) == pytest.approx(0.1, rel=1e-9)
+    assert theory.waveform_conversion(a, harmonics, 3) == pytest.approx(0.002j, rel=1e-9)
+
+
+def test_cubic_quad_with_lo_third_harmonic():
+    # T = a1 v + a3 v^3 with the gates at A cos(theta) + e cos(3 theta + phi). To first order
+    # in e the third harmonic's conversion is the quad's own term plus (a1 + 1.5 a3 A^2) e / 2
+    # at the phase phi: the LO term sees the slope averaged over the cycle, which is a1 only
+    # at small A, as eq. 15 takes it.
+    amplitude = 0.05
+    a = np.array([0, 2.0, 0, 30.0])
+    third = amplitude * 10 ** (-35 / 20)
+    quad = theory.conversion(a, amplitude, 3)
+    slope = a[1] + 1.5 * a[3] * amplitude ** 2
+    for phase in (0.0, np.pi / 2, np.pi):
+        vector = theory.waveform_conversion(a, {1: amplitude, 3: third * np.exp(1j * phase)}, 3)
+        expected = quad + slope * third * np.exp(1j * phase) / 2
+        assert abs(vector - expected) < 1e-3 * abs(expected)
+
+
 # NOISE
 def test_noiseless_mixer_is_0_db():
     source = theory.source_density(1.0)
@@ -139,13 +173,17 @@ def test_aliasing_factor():
 def test_recorded_run():
     inputs = readout.parse(open(CASE).read())
     results = figures.evaluate(inputs, KELVIN)
-    assert inputs.code == 16
-    assert results["lo_amp_mvpp"] == pytest.approx(102.41, abs=0.01)
-    assert results["hrr3_db"] == pytest.approx(52.46, abs=0.01)
+    assert inputs.code == 13
+    assert inputs.lo_hz == 200e6
+    assert results["lo_amp_mvpp"] == pytest.approx(100.65, abs=0.01)
+    assert results["sweep_mvpp"] == pytest.approx(results["lo_amp_mvpp"], rel=1e-5)
+    assert results["hrr3_db"] == pytest.approx(51.90, abs=0.01)
+    assert results["hrr5_db"] == pytest.approx(71.65, abs=0.01)
+    assert results["hrr7_db"] == pytest.approx(59.55, abs=0.01)
     assert results["hrr_min_db"] == min(results["hrr3_db"], results["hrr5_db"], results["hrr7_db"])
-    assert results["gain_db"] == pytest.approx(6.69, abs=0.01)
-    assert results["if_drop_mv"] == pytest.approx(322.6, abs=0.1)
-    assert results["nf_dsb_db"] == pytest.approx(22.63, abs=0.01)
+    assert results["gain_db"] == pytest.approx(5.83, abs=0.01)
+    assert results["if_drop_mv"] == pytest.approx(340.0, abs=0.1)
+    assert results["nf_dsb_db"] == pytest.approx(23.60, abs=0.01)
 
 
 def replace_lo(lines, n, factor):
@@ -184,7 +222,7 @@ def test_bad_input_fails(tmp_path, damage):
                  for line in lines]
         lines = [" ".join(line.split()[:7]) for line in lines]
     elif damage == "missing_point":
-        lines = [line for line in lines if not line.startswith("point 10 205e6")]
+        lines = [line for line in lines if not line.startswith("point 10 2.05E+08")]
     elif damage == "no_bias":
         lines = [line for line in lines if not line.startswith("ifdrop")]
     elif damage == "unfinished":

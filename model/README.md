@@ -24,7 +24,18 @@ The command is `python3 -m model`. It writes model.sp and model.log in `$SIGNOFF
 its figures as "name = number". Given a saved log, `SIGNOFF_TEMP=27 python3 -m model model.log`
 reads it again without simulating. It exits with 1 when ngspice fails, reports an error, stops
 early, or leaves a record missing, garbled or out of range. One run takes about 6 s of one thread
-with the schematic core and about 18 s with the extracted core.
+with the schematic core and 20 to 30 s with the extracted core.
+
+A run is set by five settings (model/bench.py), which the driver writes into the deck: the LO
+frequency (200 MHz), the target of the code search (100 mVpp), a fixed code instead of the
+search, the amplitude of the quad sweep (the LO's own), and a move of the quad's gate-source
+voltage at rest (none). The bench `model` uses the defaults. Two more command benches use the
+same deck:
+
+| Bench | Command | Runs |
+|---|---|---|
+| agree | `python3 -m model.agree` | the chain at 70 MHz and code 3 (benches/agree.sp), then the model at the amplitude that the chain measured, with Vov0 as it is and moved by 10 mV either way |
+| datasheet | `python3 -m model.datasheet` | fLO from 100 to 500 MHz with the code searched for 100 mVpp, and the LO amplitude from 50 to 200 mVpp at 200 MHz; `make datasheet` runs it at the three corners and plots the results |
 
 ## Inputs
 
@@ -32,11 +43,17 @@ The run has five steps.
 
 | Step | Analysis | Gives |
 |---|---|---|
-| Code search | .ac at 200 MHz, binary search over the attenuator code | the code whose gate amplitude is nearest 100 mVpp |
-| LO transient | 55 ns at that code, five LO periods kept after 30 ns | A_LO and the LO's own 3rd, 5th and 7th harmonics at gp/gn |
-| RF path | .ac at rest at 5, 205, 605, 1005 and 1405 MHz | the quad source drive v(xp,xn) against the RF pins |
-| Quad sweep | 11 DC gate offsets at A_LO cos(k pi/10), each with .ac and .noise at 5 MHz | RF-to-IF transfer against the gate offset, IF noise |
-| Upper sideband | .ac and .noise at 205 MHz at both ends and at rest | the RF side's own noise referred to the pins |
+| Code search | .ac at fLO, binary search over the attenuator code | the code whose gate amplitude is nearest the target |
+| LO transient | 30 ns and five LO periods at that code, the periods kept | A_LO and the LO's own 3rd, 5th and 7th harmonics at gp/gn, with their phases |
+| Vov0 move | operating points, three secant steps on a current taken from xp and xn | the quad's gate-source voltage at rest moved by the setting |
+| RF path | .ac at rest at fIF and n fLO + fIF, n = 1, 3, 5, 7 | the quad source drive v(xp,xn) against the RF pins |
+| Quad sweep | 11 DC gate offsets at A cos(k pi/10), each with .ac and .noise at 5 MHz | RF-to-IF transfer against the gate offset, IF noise |
+| Upper sideband | .ac and .noise at fLO + fIF at both ends and at rest | the RF side's own noise referred to the pins |
+
+A is the sweep amplitude, A_LO unless the run sets another. The Vov0 move takes current from
+both quad source nodes, which the pair and bleed feed, so the quad's current and gate-source
+voltage rise with the gates held at VG. Body effect then moves Vov0 by slightly more than the
+gate-source voltage.
 
 The gate offset is a DC current between gn and gp through the two gate bias resistors, so the
 gates move differentially around their own bias. The current is an open circuit to .ac and
@@ -60,6 +77,38 @@ The transfer is taken at the IF with the quad static. The blocker at the nth har
 wanted tone reach the quad's sources with the RF path's gain at their own frequencies, so HRRn
 is scaled by the ratio of v(xp,xn) at n fLO + fIF to that at fLO + fIF. This includes the RF
 roll-off (rf_rolloff_db) in HRR7, as the chain's figures do.
+
+Eq. 14 adds the quad's and the LO's terms at their worst phase, and eq. 15 takes the LO's
+harmonic through a(1,1), the quad's slope at rest. Both are right for a small LO and make
+hrrN_db a bound. The model also gives hrrN_vector_db, the nth Fourier component of the fitted
+transfer taken along the gate waveform that the LO transient measured (fundamental and 3rd,
+5th and 7th harmonics with their phases). It reduces to the eq. 10 sum for a pure cosine, and
+it gives the LO's harmonic the quad's slope averaged over the cycle. The transient chain has
+definite phases, so the agreement bench compares this figure. The rows hrr_mismatch and the
+datasheet take the eq. 14 bound.
+
+An RF path response taken at every gate offset instead of at rest, which follows the quad's
+source conductance as the LO moves it, was tried. It moved the model's HRR3 0.75 dB further
+from the chain's at 70 MHz and tt, so it was not kept.
+
+## Agreement with the transistors
+
+At 100 mVpp a(3,1) of the quad crosses zero (moderate inversion, Vov0 about 104 mV at tt), so
+HRR3 there is 50 to 60 dB and moves by several dB for a millivolt of bias. The comparison is
+made where the quad's own term dominates. Below about 450 mVpp at tt, or 600 mVpp at ff_hot,
+10 mV of Vov0 still moves the model's HRR3 by more than 3 dB, because the gate swing is near
+the quad's cut-off edge. The bench runs the chain at 70 MHz, where the filter passes enough LO,
+with code 3, which gives 460 to 630 mVpp over the corners and an HRR3 of 20 to 23 dB.
+
+| Corner | LO (mVpp) | chain HRR3 | model HRR3 | error | Vov0 -10 / +10 mV | eq. 14 bound |
+|---|---|---|---|---|---|---|
+| tt | 542.9 | 22.25 | 20.98 | 1.27 | 19.41 / 23.21 | 19.48 |
+| ss_cold | 462.2 | 21.86 | 19.48 | 2.38 | 18.26 / 21.28 | 18.13 |
+| ff_hot | 631.1 | 22.86 | 22.30 | 0.56 | 20.48 / 24.87 | 20.62 |
+
+These are from `signoff sim signoff/consharm.toml agree --corner C` with the extracted core;
+the README names the CI run of the rows agree, agree_vov0 and agree_floor. The model's gain
+agrees with the chain's within 0.3 to 0.5 dB in the same runs.
 
 ## Gain
 
@@ -95,10 +144,14 @@ which is eq. 5 with every density taken from the simulation.
 |---|---|
 | hrr3_db, hrr5_db, hrr7_db | eq. 14 with the RF path's response, dB |
 | hrr_min_db | lowest of the three |
+| hrr3_vector_db, hrr5_vector_db, hrr7_vector_db | the same along the measured gate waveform, dB |
 | gain_db | conversion gain from the RF pins to the IF, differential, dB |
 | nf_dsb_db | DSB noise figure estimate, 50 ohm source, 5 MHz IF, dB |
 | code | attenuator code that was used |
 | lo_amp_mvpp | LO at gp/gn from the transient, differential |
+| sweep_mvpp | amplitude of the quad sweep, at which HRR and gain are taken |
+| lo_mhz | LO frequency |
+| vgs_rest_mv, vgs_shift_mv | the quad's gate-source voltage at rest, and its move from the setting |
 | lo_hd3_dbc, lo_hd5_dbc, lo_hd7_dbc | the LO's own harmonics at gp/gn |
 | quad_hrr3_db | HRR3 of the quad alone, without LO harmonics or RF path |
 | if_drop_mv | DC drop across the IF loads at rest, which follows the quad's current |
@@ -109,8 +162,6 @@ which is eq. 5 with every density taken from the simulation.
 
 ## Limits of the model
 
-- The LO runs at 200 MHz, as benches/include/phases.inc sets it. Sweeps of fLO need another set
-  of phase sources.
 - HRRn is computed for the tone at n fLO + fIF. The chain's tones are 5 MHz higher for each
   harmonic above the first.
 - The RF side's noise near the harmonics is taken at its upper-sideband density, shaped by the
