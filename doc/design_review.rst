@@ -56,20 +56,23 @@ Findings on the plan
        and the DSB NF comes to about 29 dB.
      - serious
      - Quad L of 1 um and PMOS bleeding into the quad's source nodes.
-     - ``make mixnoise`` (quad flicker against thermal at 5 MHz, tt). The model row nf is
-       not built yet. chain prints rf_rolloff_db.
+     - ``make mixnoise`` (quad flicker against thermal at 5 MHz, tt). Row nf (model, tt).
+       chain prints rf_rolloff_db.
    * - 6
      - Quad Vov0 runs from about 60 mV at ss_cold to 150 mV at ff_hot, and gain falls about
        3 dB at ff_hot.
      - minor
      - Pair gm RL of at least 9.5 with bleeding.
-     - The model runs at 85 and 115 mVpp come with the model and are not built yet.
-       chain gain_db at every corner.
+     - ``make datasheet`` (the model at 85 and 115 mVpp among its amplitudes, every corner).
+       chain gain_db and the model's gain_model at every corner.
    * - 7
      - Row agree is ill-conditioned at 100 mVpp, where a(3,1) of the quad crosses zero.
      - serious
-     - agree runs at a fixed code where the quad's own HRR3 dominates.
-     - agree and its Vov0 sweep come with the model and are not built yet.
+     - agree runs at a fixed code where the quad's own HRR3 dominates. With this quad
+       (Vov0 about 104 mV at tt) that needs 460 to 630 mVpp, which the filter passes at
+       70 MHz with code 3 (doc/notes/model-agreement.rst).
+     - Rows agree, agree_vov0 (the model with Vov0 moved by 10 mV either way) and
+       agree_floor, at every corner.
    * - 8
      - An NMOS switch at a 0.9 V common mode has about 70 mV of overdrive at ss_cold, and
        its Ron modulation gives about -50 dBc HD3.
@@ -92,7 +95,7 @@ Findings on the plan
        does not compare resistor bodies.
      - minor
      - The layout fault is the C2 array drawn with half its units.
-     - The fault entry comes with the layout and is listed in signoff/pending.
+     - The fault c2_units of consharm_core (lvs fails).
 
 Cases from a second review
 --------------------------

@@ -52,7 +52,9 @@ schematic. Its area is 63,374 um2 (chm_core.area_um2).
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 2960037 (2026-12-23), which runs
+The datasheet (doc/datasheet.md) gives every row with its typical and worst figure, the
+calibration sequence, the LO band, power, area and the model's curves. Figures from `.ci/run`
+on a clean clone of commit COMMIT_CI (2026-12-23), which runs
 `signoff run` on both configurations. The chain, iip3 and hrr50 simulate the drawn core
 extracted (capacitance only) with every other block from its schematic and the SAR in the
 loop. The model rows come from the Python model, which simulates the same netlists. The
@@ -64,6 +66,7 @@ worst corner is given, over tt, ss_cold and ff_hot unless the row names one.
 | hrr: the same at every corner | at least 30 dB | 52.1 dB (58.5 at tt, 55.2 at ff_hot) | extracted core | ss_cold | met |
 | hrr_mismatch: the same over 30 samples a corner | at least 28 dB | 49.5 dB | model | ff_hot, sample 29 | met |
 | gain at the calibrated amplitude | at least -4 dB | 3.4 dB (5.8 at tt, 8.1 at ss_cold) | extracted core | ff_hot | met |
+| gain_model: the model's gain beside it | at least -4 dB | MODEL_GAIN_ROW | model | ff_hot | met |
 | lo_amp: calibrated LO at the gates | 85 to 115 mVpp | 100.9 to 105.4 mVpp | extracted core | ff_hot | met |
 | lo_amp_ff_low_supply: ff, 1.71 V, 85 C | 85 to 115 mVpp | 97.9 mVpp | extracted core | | met |
 | lo_amp_ss_high_supply: ss, 1.89 V, -40 C | 85 to 115 mVpp | 111.7 mVpp | extracted core | | met |
@@ -71,8 +74,11 @@ worst corner is given, over tt, ss_cold and ff_hot unless the row names one.
 | power: supply plus phase inputs | at most 8 mW | 5.42 mW | extracted core | tt | met |
 | startup: settling after the supply ramp | at most 10 us | 8.2 us | schematic bias, extracted core | ss_cold | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | | met |
-| agree | at most 3 dB | | | | open: not built yet |
-| flow_slack_slow, flow_slack_fast, flow_violations | | | | | open: the SAR's flow is not built yet |
+| agree: model against the chain on HRR3 at 70 MHz, code 3 | at most 3 dB | AGREE_ROW | model and extracted core | ss_cold | met |
+| agree_vov0: the model's HRR3 there with Vov0 moved by 10 mV | at most 3 dB | AGREE_VOV_ROW | model | ff_hot | met |
+| agree_floor: the chain's HRR3 there against its floor | at least 20 dB | AGREE_FLOOR_ROW | extracted core | ss_cold | met |
+| flow_slack_slow, flow_slack_fast: SAR routed, 5 % derate | at least 0 ns | FLOW_SLACK_ROW | OpenROAD flow | | met |
+| flow_violations: routing DRC and antenna | 0 | FLOW_VIOL_ROW | OpenROAD flow | | met |
 | iip3 (stretch) | at least 0 dBm | -12.4 dBm | extracted core | tt | missed |
 | hrr3_50mvpp (stretch) | at least 40 dB | at least 60.6 dB at 45.6 mVpp (code 50), a bound | extracted core | tt | met |
 | lo_hd of consharm_core: worst LO HD3, HD5, HD7 at codes 0, 32, 63 | at most -45 dBc | -45.9 dBc | extracted core | ff_hot, code 63 | met |
@@ -130,24 +136,36 @@ make test    # what CI runs: builds the SAR, runs pytest, then signoff run, then
 
 `.ci/run` installs the Python packages (numpy, pytest, gdstk), checks the tools and calls
 `make test`, which runs `signoff run` on signoff/consharm.toml and then on
-signoff/consharm_core.toml. The whole of `.ci/run` took 19.9 minutes on an 8-core machine in that run, with
-the five chain transients (8 to 11 minutes of one thread each, on the extracted core)
-setting the pace.
+signoff/consharm_core.toml. The whole of `.ci/run` took CI_MINUTES minutes on an 8-core machine
+in that run, with the five chain transients (8 to 11 minutes of one thread each, on the
+extracted core) setting the pace.
 
 Longer records are make targets whose results are in doc/review_runs.rst: `make crossings`
 (each block's shortest bench at slow and cold, fast and hot at 1.71 V, and passives against
 transistors), `make cal-mismatch` (30 calibration samples at tt), `make loband`,
 `make atten-corners`, `make chain-crossings`, `make lohd`, `make detref`, `make detkick`,
-`make mixnoise` and `make startup-corners`.
+`make mixnoise` and `make startup-corners`. `make datasheet` runs the model's sweeps of LO
+frequency and amplitude at the three corners and writes the datasheet's plots into doc/
+(it needs matplotlib, `pip install matplotlib==3.10.8`). `make flow` runs the SAR alone
+through the kit's stock OpenROAD flow.
 
 The project needs `signoff`, the sign-off command installed on the machine, besides ngspice
-with its Icarus bridge (d_cosim), Icarus Verilog, Yosys, Magic, netgen, KLayout and the
-sky130A PDK under PDK_ROOT.
+with its Icarus bridge (d_cosim), Icarus Verilog, Yosys with read_slang, OpenROAD with
+OpenROAD-flow-scripts under FLOW_HOME, Magic, netgen, KLayout and the sky130A PDK under
+PDK_ROOT.
 Each `signoff run` prints one verdict as its last line. Only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item is on the list in signoff/pending,
 which holds each figure not yet met and each part not built yet, with its reason.
 
-## SAR ports
+## SAR
+
+The SAR is placed and routed alone by the kit's stock OpenROAD flow on sky130hd (flow/run.sh
+with flow/config.mk and flow/constraint.sdc) at 20 MHz, with the slow and fast Liberty
+corners and a 5 % derate. It takes SAR_CELLS cells (without fill and tap cells) in a
+SAR_CORE um2 core of a SAR_DIE um2 die. The bench `flow` times the routed block in one
+OpenROAD session a corner, with that corner's Liberty alone and parasitics from the flow's
+extraction rules, and adds the router's DRC count to check_antennas' count.
+
 
 | Port | Direction | Meaning |
 |---|---|---|

@@ -1,0 +1,231 @@
+# Consharm datasheet
+
+Consharm is a double-balanced harmonic-rejection downconversion mixer for the VHF/UHF front
+end of a TV-band and cognitive-radio receiver, on SKY130 at 1.8 V. Its NMOS quad works in the
+square-law region and is driven by a small, clean sine LO made on chip from eight 45-degree
+phases. A SAR loop calibrates the LO amplitude at the quad gates to 100 mVpp differential, so
+that the quad's own third, fifth and seventh harmonic products and the LO's own harmonics
+stay more than 30 dB below the wanted tone.
+
+## Features
+
+- HRR3, HRR5 and HRR7 above 52 dB after calibration at every corner, with the core extracted
+- Conversion gain of 3.4 to 8.1 dB from a 50 ohm source into the next stage's gate load
+- On-chip sine LO: 1:sqrt2:1 resistor interpolator of eight phases, two-pole RC filter,
+  6-bit attenuator between the poles
+- Amplitude calibration against a capacitive replica of the phases, with no DC threshold:
+  19 clocks at 20 MHz, one comparator, a done flag and a saturation flag
+- 5.4 mW at 1.8 V and 27 C, of which 2.4 mW is drawn from the phase drivers
+- Self-biased from a constant-gm core with start-up; no external reference
+
+## Block diagram
+
+```
+ ph0..ph7 --> INTERP --> R1 C1 --> ATTEN --> R2 C2 --> Cc --> gp/gn --> MIXER --> ifp/ifn
+ 8 x 45 deg   1:sqrt2:1  pole 1    6-bit     pole 2   (Rb to VG)        quad
+    |        \_______________ chm_core (drawn) ____________________________/
+    |                                                                  ^
+    +--> capacitive 1:sqrt2:1 tap --> rp/rn            rfp/rfn --> Cin, Rin to VRF
+                                        |       gp/gn
+                                        v         v
+                      PEAKDET: D2 on rp/rn, D1 on gp/gn --> COMP --> cmp
+ clk, rst_n --> SAR --> att[5:0], det_rst, strobe, done, cal_sat
+ BIAS: constant-gm core with start-up --> tail reference, VG (quad replica), VRF
+```
+
+The Q path (second filter and attenuator, with gate and tap loads that copy the I path's)
+is built so that all eight phases see the same load. The quadrature mixer that shares this
+LO generator is a later block.
+
+## Pins
+
+Analog top (consharm, spice/consharm.spice):
+
+| Pin | Type | Description |
+|---|---|---|
+| vdd, vss | supply | 1.8 V supply and ground |
+| ph0 to ph7 | input | LO phases, square waves from 0 to vdd, phase k lagging by k x 45 degrees |
+| rfp, rfn | input | differential RF input, AC coupled on chip |
+| ifp, ifn | output | differential IF output, 3 kohm loads to vdd |
+| att0 to att5 | input | attenuator code from the SAR; a larger code attenuates more |
+| det_rst | input | detector reset from the SAR |
+| strobe | input | comparator clock from the SAR |
+| cmp | output | comparator decision; high when the LO at the gates is above the reference |
+
+Calibration logic (chm_sar, rtl/chm_sar.sv):
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | in | 20 MHz; each bit takes three clocks (code set with the detector in reset, track, strobe) |
+| rst_n | in | asynchronous, active low; sets code 32 and starts a new search when released |
+| cmp | in | comparator output |
+| code[5:0] | out | attenuator code, to att0 to att5 |
+| det_rst | out | detector reset, high for one clock after each code change |
+| strobe | out | comparator clock, high for one clock before each decision |
+| done | out | high once bit 0 is decided; the code is then held until the next reset |
+| cal_sat | out | with done, the result is 0 or 63 (LO too weak, absent or too strong) |
+
+## Operating conditions
+
+| Parameter | Range |
+|---|---|
+| Supply | 1.71 to 1.89 V |
+| Temperature | -40 to 85 C |
+| LO phases | eight square waves, 0 to vdd, about 60 ps edges, each from a 50 ohm source |
+| LO frequency | the calibrated band below; 200 MHz is the design point |
+| RF source | 50 ohm differential (25 ohm a leg) |
+| IF load | each side a 0.5 pF MIM and the gate of an nfet_01v8 10/0.5, as the next stage |
+| SAR clock | 20 MHz |
+
+## Electrical characteristics
+
+Each row of the specification with its limit, the typical figure (tt: 1.8 V, 27 C), the
+worst over the corners, and where the figure comes from. The corners are tt, ss_cold (ss,
+1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and
+capacitors low). "Extracted" means that chm_core is simulated from its extracted layout
+(capacitance only) with every other block from its schematic and the SAR in the loop.
+Every figure below comes from `.ci/run` on a clean clone of commit COMMIT_CI unless its
+row names another run.
+
+| Row | Limit | Typical | Worst (corner) | From |
+|---|---|---|---|---|
+| Lowest of HRR3, HRR5, HRR7, calibrated (main_tt, hrr) | at least 30 dB | 58.5 dB | 52.1 dB (ss_cold) | extracted |
+| HRR3 / HRR5 / HRR7, calibrated | | 60.7 / 72.0 / 58.5 dB | 52.1 / 72.2 / 55.2 dB | extracted |
+| Lowest HRR over 30 mismatch samples a corner (hrr_mismatch) | at least 28 dB | | 49.5 dB (ff_hot, sample 29) | model |
+| Conversion gain at the calibrated amplitude (gain) | at least -4 dB | 5.8 dB | 3.4 dB (ff_hot) | extracted |
+| Conversion gain, model, beside the chain's (gain_model) | at least -4 dB | MODEL_GAIN_TT | MODEL_GAIN_WORST | model |
+| Calibrated LO amplitude at the gates (lo_amp) | 85 to 115 mVpp | 103.1 mVpp | 100.9 to 105.4 mVpp | extracted |
+| The same at ff, 1.71 V, 85 C and at ss, 1.89 V, -40 C | 85 to 115 mVpp | | 97.9 and 111.7 mVpp | extracted |
+| DSB NF, 5 MHz IF, 50 ohm source (nf), an estimate from .noise | at most 26 dB | 23.6 dB | | model |
+| Total power, supply and phase inputs (power) | at most 8 mW | 5.42 mW | | extracted |
+| Bias start-up to 5 % of the tail current (startup) | at most 10 us | 6.5 us | 8.2 us (ss_cold) | schematic bias, extracted core |
+| Model against transistors on HRR3 (agree) | at most 3 dB | 1.27 dB | 2.38 dB (ss_cold) | model and extracted |
+| SAR bench failures, unknown outputs after reset (logic) | 0 | 0 | | RTL in Icarus |
+| SAR routed, worst slack at the slow / fast Liberty corner | at least 0 ns | | SLACK_SLOW / SLACK_FAST ns | OpenROAD flow |
+| SAR routed, routing DRC and antenna violations | 0 | VIOLATIONS | | OpenROAD flow |
+| IIP3 (stretch) | at least 0 dBm | -12.4 dBm | | extracted |
+| HRR3 at 50 mVpp (stretch) | at least 40 dB | at least 60.6 dB at 45.6 mVpp | | extracted |
+| LO HD3, HD5, HD7 at the gates, codes 0, 32 and 63 (consharm_core) | at most -45 dBc | | -45.9 dBc (ff_hot, code 63) | extracted core alone |
+
+Before calibration, at the reset code 32, the lowest HRR is 54.4 to 57.8 dB and the gate
+amplitude 47.5 to 81.6 mVpp. The RF roll-off from 205 to 1420 MHz at the quad's source nodes
+is -9.0 to -10.5 dB, and every HRR7 figure includes it. The chain flags any HRR figure that
+lies within 6 dB of its analysis floor (the highest non-tone IF bin below 25 MHz, -65.6 to
+-70.3 dBc) as a bound. No calibrated figure of the rows is one. The HRR3 at 50 mVpp is, so it
+is given as a lower bound.
+
+The model and the chain are compared where the quad's own HRR3 dominates, at 70 MHz with the
+attenuator held at code 3 (460 to 630 mVpp at the gates, HRR3 of 20 to 23 dB). At 100 mVpp
+the quad's third-order coefficient crosses zero and the comparison would be ill-conditioned.
+Moving the quad's Vov0 by 10 mV either way moves the model's HRR3 there by at most 2.6 dB.
+
+## Calibration
+
+The SAR searches the attenuator code from code 32, one bit at a time and most significant
+first, in three clocks a bit: the trial code is set with the detector in reset, the detectors
+track for one clock, and the comparator is strobed. A high cmp (LO above the reference) keeps
+the trial bit. The search takes 19 clocks, or 0.95 us at 20 MHz, and ends with done high.
+cal_sat is raised with done when the result is code 0 or 63, which is what an absent, weak or
+over-strong LO gives.
+
+- rst_n must be held low until 10 us after the supply ramp and until the LO phases are
+  running. The bias and the AC-coupled gate and tap nodes settle in that time. A search
+  started earlier keeps a code decided on unsettled levels until the next reset.
+- After done the detectors' held nodes recover from their last reset for about 0.5 us, and
+  the gate amplitude moves by up to 0.7 % with them.
+- At a held code the gate amplitude follows the supply in proportion (0.55 % for 10 mV) and
+  moves by at most 2.5 % over -40 to 85 C (`make lodrift`). A part calibrated near either end
+  of its window should be calibrated again after a supply move of more than about 2 %.
+- Over 30 fixed-seed mismatch samples at tt (`make cal-mismatch`, schematic) the calibrated
+  amplitude has a mean of 104.1 mVpp and a sigma of 7.8 mVpp, and 2 of 30 samples leave the
+  85 to 115 mVpp window. This is listed under known limitations.
+
+The SAR, routed alone by the kit's stock OpenROAD flow on sky130hd (`make flow`), has
+CELLS cells (no fill or tap cells counted) in a CORE_AREA um2 core of a DIE_AREA um2 die.
+
+## LO band
+
+The gate path has two poles near 120 MHz, while the reference tap is flat in frequency. One
+code range therefore calibrates only a band of LO frequencies. `make loband` (an .ac of the
+LO path over every code, with the detector balance from short transients) gives the band in
+which some code lands within 85 to 115 mVpp:
+
+LOBAND_TABLE
+
+## Power by block
+
+At tt the chain draws 5.42 mW in window B, after calibration (`.ci/run`, extracted core).
+
+| Part | Power | From |
+|---|---|---|
+| Supply, whole IP | 3.04 mW | chain, tt |
+| of which the mixer (pair, bleed, quad and loads) | 2.68 mW | mixer bench, tt, schematic |
+| of which bias, detectors, comparator and logic buffers | 0.36 mW | the difference |
+| Phase inputs (interpolators, reference taps, phase loads) | 2.38 mW | chain, tt |
+
+The phase power is what the eight 50 ohm phase sources deliver into the IP. It is nearly all
+dissipated in the interpolators' resistors, and it moves with the supply, so it is 2.0 mW at
+ss_cold and 2.8 mW at ff_hot (`make lohd`). The whole IP takes 4.16 mW at ss_cold and
+7.05 mW at ff_hot.
+
+## Area and layout
+
+The drawn core (interpolator, I filter with its gate coupling, and mixer) covers
+63,374 um2 (chm_core.area_um2). The attenuators, the Q path, the tap, the bias and the
+calibration blocks are not drawn yet.
+
+![chm_core layout](chm_core.png)
+
+## Curves
+
+The curves come from the model (`make datasheet`, which runs `python3 -m model.datasheet` at
+each corner through signoff and plots with `python3 -m model.plots`), with the core
+extracted. Each plot names the commit that made it. HRR figures in these plots are the eq. 14
+bound, with the quad's and the LO's terms at their worst phase.
+
+![HRR against LO amplitude](datasheet_hrr_amplitude.png)
+
+![Gain and NF against LO frequency](datasheet_gain_nf.png)
+
+![Calibrated LO and HRR against LO frequency](datasheet_band.png)
+
+- HRR against amplitude (200 MHz). At tt and ff_hot HRR3 falls slowly with the amplitude,
+  from 56 dB at 50 mVpp to 44 to 48 dB at 200 mVpp, and HRR7 is set by the LO's own seventh
+  harmonic. At ss_cold (Vov0 about 64 mV) the quad's third-order term crosses zero near
+  150 mVpp, where HRR3 peaks. At 85 and 115 mVpp, the ends of the calibrated window, the
+  lowest HRR is 52.6 and 49.6 dB at ff_hot, and the gain is at least 1.7 dB. Above the
+  amplitude that code 0 reaches (164 mVpp at tt, 119 mVpp at ss_cold) the quad is swept at
+  the stated amplitude and the LO's harmonics are scaled from code 0.
+- Gain and NF against fLO. Within the calibrated band the gain is 5.4 to 6.5 dB at tt,
+  8.6 to 9.5 dB at ss_cold and 2.5 to 3.7 dB at ff_hot, and falls with the LO amplitude
+  beyond the band. The NF estimate at 200 MHz is 23.6 dB at tt, 20.3 dB at ss_cold and
+  26.3 dB at ff_hot. The specification states the NF at tt only.
+- LO band. Where code 0 no longer reaches 85 mVpp the SAR saturates (cal_sat). The lowest
+  HRR stays above 44 dB from 100 to 500 MHz at every corner. It is lowest at 100 MHz,
+  where the filter passes more of the LO's seventh harmonic.
+
+## Known limitations
+
+Each item is also a row of signoff/pending, which CI prints.
+
+- Calibration under mismatch. Over 30 samples at tt the calibrated amplitude has a sigma of
+  7.8 mVpp, and 2 of 30 samples leave 85 to 115 mVpp (84.3 and 128.6 mVpp). The detector
+  and comparator offset is about 0.45 mV at 1 sigma, against the 0.5 mV at 3 sigma that the
+  design needs. The remedy is an offset-cancelled comparator (inputs swapped over two
+  searches) or larger preamplifier and sink devices.
+- Reset kick. The detector reset moves pk - ref by 0.28 of a code step at the strobe, a fixed
+  offset of about 1 % in amplitude that every calibrated figure includes.
+- LO filter. The attenuator's output resistance is not small against R2, so pole 2 moves
+  with the code and LO HD7 at the gates rises to -46 dBc at code 63 at ff_hot. At ss
+  transistors with low passives it reaches -45.0 dBc at code 63, a code that this crossing
+  does not use.
+- Gate coupling. The gate high-pass is 7.9 MHz with ff transistors and high passives,
+  slightly below the 8 MHz that keeps the reset kick common to both detectors.
+- Code margin. ss_cold calibrates at code 4 of 63, and ff transistors with high passives
+  would land near code 2, so the attenuator's range sits towards its low end.
+- Noise. The NF estimate of 23.6 dB at tt meets the specification's 26 dB with 2.4 dB to
+  spare, 0.6 dB less than the design's budget. It is 26.3 dB at ff_hot.
+- Linearity. IIP3 is -12.4 dBm at tt, against the specification's stretch goal of 0 dBm.
+  The wide pair that the noise figure needs drives the quad's source nodes hard.
+- The attenuators, the Q path, the reference taps, the bias and the calibration blocks are
+  not drawn yet, and are simulated from their schematics with estimated wire loads.
