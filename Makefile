@@ -117,12 +117,12 @@ chain-crossings: build
 	$(SIGNOFF) sim $(CONFIG) chain --corner ss_cold --at vdd=1.89
 
 # DATASHEET
-# The model's sweeps at the three corners, one at a time on each of three workers, then the
-# plots in doc/. The plots need matplotlib.
+# The model's sweeps at the three corners on two workers, then the plots in doc/. The plots
+# need matplotlib.
 datasheet: build
 	@mkdir -p build/datasheet
 	@for corner in $(CORNERS); do echo $$corner; done | \
-	  xargs -P 3 -I CORNER sh -c '$(SIGNOFF) sim $(CONFIG) datasheet --corner CORNER --out build/datasheet/CORNER \
+	  xargs -P 2 -I CORNER sh -c '$(SIGNOFF) sim $(CONFIG) datasheet --corner CORNER --out build/datasheet/CORNER \
 	    > build/datasheet/CORNER.log 2>&1 || { echo "datasheet CORNER: failed, see build/datasheet/CORNER.log"; exit 1; }'
 	$(PYTHON) -m model.plots build/datasheet doc
 

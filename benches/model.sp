@@ -114,13 +114,17 @@ echo "code $code"
 
 * LO TRANSIENT
 * The phases start switching at 5 ns from their running bias, so the gates start close to
-* their running state. The first 30 ns are dropped and the next five LO periods are kept,
-* which at 200 MHz gives the amplitude within 0.3 % of a 100 ns settle.
+* their running state. The first 30 ns and four LO periods are dropped, because the gate
+* coupling's high-pass settles more slowly at low LO frequencies, and the next five LO
+* periods are kept. The step divides the LO period, so the kept record holds whole periods.
 alterparam code = $code
 reset
 save v(xdut.gp) v(xdut.gn)
-let stop = 30e-9 + 5 / $lo_hz
-tran 20p $&stop 30n 20p
+let points = ceil(1 / ($lo_hz * 20e-12))
+let step = 1 / ($lo_hz * points)
+let start = 30e-9 + 4 / $lo_hz
+let stop = start + 5 / $lo_hz
+tran $&step $&stop $&start 20p
 linearize v(xdut.gp) v(xdut.gn)
 let last = length(time) - 2
 let t = time[0, last]
@@ -160,6 +164,7 @@ alter @vrfn[acmag] = 0.5
 * in three secant steps on the current taken from the source nodes. Body effect then moves
 * Vov0 slightly more than the gate-source voltage.
 set shift = $VGS_SHIFT_MV
+echo "shift $shift"
 op
 let vgs_rest = (v(xdut.gp) + v(xdut.gn) - v(xdut.xp) - v(xdut.xn)) / 2
 set vgs_rest = "$&vgs_rest"

@@ -230,8 +230,9 @@ crossings, by a reviewer who had no part in them.
      - On the extracted core ss_cold calibrates near code 4 of 63, and ff transistors with
        high passives would land near code 2, so the range sits at the wrong end.
      - serious
-     - Not fixed yet. About 1 dB more loss in the fixed LO path (a longer R2, which also
-       lowers pole 2 and the LO HD7) would centre it.
+     - Not fixed yet. Code 0 gives the most LO, so about 1 dB more LO at code 0 (less loss
+       in the Cc divider into the gate load) would centre the range. The first text of this
+       fix asked for more loss, which would have moved the codes further down.
      - chain code at every corner. Listed in signoff/pending.
    * - R3
      - The measured detector step is about 6.3 mV for each unit of ln A, so a 0.5 mV

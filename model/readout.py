@@ -20,6 +20,7 @@ class Inputs:
     scans: list = field(default_factory=list)
     lo: dict = field(default_factory=dict)
     vgs: tuple = None
+    shift_mv: float = None
     sweep: float = None
     pins: dict = field(default_factory=dict)
     sources: dict = field(default_factory=dict)
@@ -50,7 +51,7 @@ def number(text):
 
 
 RECORDS = {
-    "lo_hz": 2, "target": 2, "fixed": 2, "scan": 3, "code": 2, "lo": 4, "vgs": 4, "sweep": 2,
+    "lo_hz": 2, "target": 2, "fixed": 2, "scan": 3, "code": 2, "lo": 4, "shift": 2, "vgs": 4, "sweep": 2,
     "path": 6, "point": 7, "ifdrop": 2, "done": 1,
 }
 
@@ -81,6 +82,8 @@ def parse(text):
                 inputs.code = int(words[1])
             elif words[0] == "lo":
                 inputs.lo[int(words[1])] = complex(number(words[2]), -number(words[3]))
+            elif words[0] == "shift":
+                inputs.shift_mv = number(words[1])
             elif words[0] == "vgs":
                 inputs.vgs = (number(words[1]), number(words[2]), number(words[3]))
             elif words[0] == "sweep":
@@ -137,8 +140,12 @@ def check(inputs):
         raise InputError(f"LO harmonics missing: {missing}")
     if not 0.0025 < inputs.amplitude < 0.5:
         raise InputError(f"LO amplitude {inputs.amplitude * 2e3:.1f} mVpp is not a running LO")
-    if inputs.vgs is None:
-        raise InputError("the quad's gate-source voltage was not reported")
+    if inputs.vgs is None or inputs.shift_mv is None:
+        raise InputError("the quad's gate-source voltage or its setting was not reported")
+    moved_mv = 1e3 * (inputs.vgs[1] - inputs.vgs[0])
+    if abs(moved_mv - inputs.shift_mv) > 0.5:
+        raise InputError(f"the quad's gate-source voltage moved by {moved_mv:.2f} mV, not by the "
+                         f"{inputs.shift_mv:g} mV set")
     if inputs.sweep is None or not 0.0025 < inputs.sweep < 0.5:
         raise InputError(f"no valid sweep amplitude: {inputs.sweep}")
     for frequency in [inputs.tone_hz(n) for n in (0, *HARMONIC_ORDERS)]:

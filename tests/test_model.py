@@ -175,15 +175,16 @@ def test_recorded_run():
     results = figures.evaluate(inputs, KELVIN)
     assert inputs.code == 13
     assert inputs.lo_hz == 200e6
-    assert results["lo_amp_mvpp"] == pytest.approx(100.65, abs=0.01)
+    assert results["lo_amp_mvpp"] == pytest.approx(100.39, abs=0.01)
     assert results["sweep_mvpp"] == pytest.approx(results["lo_amp_mvpp"], rel=1e-5)
-    assert results["hrr3_db"] == pytest.approx(51.90, abs=0.01)
-    assert results["hrr5_db"] == pytest.approx(71.65, abs=0.01)
-    assert results["hrr7_db"] == pytest.approx(59.55, abs=0.01)
+    assert results["hrr3_db"] == pytest.approx(51.93, abs=0.01)
+    assert results["hrr5_db"] == pytest.approx(71.76, abs=0.01)
+    assert results["hrr7_db"] == pytest.approx(59.57, abs=0.01)
+    assert results["hrr3_vector_db"] == pytest.approx(55.17, abs=0.01)
     assert results["hrr_min_db"] == min(results["hrr3_db"], results["hrr5_db"], results["hrr7_db"])
-    assert results["gain_db"] == pytest.approx(5.83, abs=0.01)
+    assert results["gain_db"] == pytest.approx(5.80, abs=0.01)
     assert results["if_drop_mv"] == pytest.approx(340.0, abs=0.1)
-    assert results["nf_dsb_db"] == pytest.approx(23.60, abs=0.01)
+    assert results["nf_dsb_db"] == pytest.approx(23.63, abs=0.01)
 
 
 def replace_lo(lines, n, factor):
@@ -212,7 +213,8 @@ def test_command_prints_figures():
     assert set(values) >= {"hrr3_db", "hrr5_db", "hrr7_db", "hrr_min_db", "gain_db", "nf_dsb_db"}
 
 
-@pytest.mark.parametrize("damage", ["garbled", "nan", "missing_point", "no_bias", "unfinished", "error", "wrong_code"])
+@pytest.mark.parametrize("damage", ["garbled", "nan", "missing_point", "no_bias", "unfinished", "error", "wrong_code",
+                                    "short_vov0_move"])
 def test_bad_input_fails(tmp_path, damage):
     lines = case_lines()
     if damage == "garbled":
@@ -231,6 +233,10 @@ def test_bad_input_fails(tmp_path, damage):
         lines.insert(12, "Error: no such vector v(xdut.gp)")
     elif damage == "wrong_code":
         lines = [("code 24" if line.startswith("code ") else line) for line in lines]
+    elif damage == "short_vov0_move":
+        # A 10 mV setting that the secant steps reached only by 2 mV.
+        lines = [("shift 10" if line.startswith("shift ") else line) for line in lines]
+        lines = [("vgs 0.779865 0.781865 -2e-06" if line.startswith("vgs ") else line) for line in lines]
     code, values, stderr = run_model(write_case(tmp_path, lines))
     assert code != 0
     assert "nf_dsb_db" not in values

@@ -21,9 +21,11 @@ Attempts
       LO's third harmonic (about -41 dBc at 70 MHz) turned out to be nearly opposite to the
       quad's term. Taking the transfer along the measured gate waveform brought the errors
       to 0.65, 2.0 and 0.36 dB, but Vov0 then moved HRR3 by 3.6, 2.6 and 4.8 dB.
-   3. 70 MHz, code 3 (462 to 631 mVpp), the waveform form. The errors are 1.27, 2.38 and
-      0.56 dB, Vov0 moves HRR3 by at most 2.2, 1.8 and 2.6 dB, and the chain's HRR3 sits 29
-      to 34 dB above its floor.
+   3. 70 MHz, code 3 (462 to 631 mVpp), the waveform form. The errors are 1.29, 2.40 and
+      0.58 dB, Vov0 moves HRR3 by at most 2.2, 1.8 and 2.6 dB, and the chain's HRR3 sits 29
+      to 34 dB above its floor. The LO transient keeps whole periods and drops four LO
+      periods more, which brought the model's own LO amplitude to within 0.8 % of the
+      chain's at 70 MHz (1.5 % before).
 
    An RF path response taken at every gate offset, which follows the quad's source
    conductance through the cycle, was also tried on attempt 2 at tt. It moved the model

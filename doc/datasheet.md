@@ -99,7 +99,7 @@ row names another run.
 | DSB NF, 5 MHz IF, 50 ohm source (nf), an estimate from .noise | at most 26 dB | 23.6 dB | | model |
 | Total power, supply and phase inputs (power) | at most 8 mW | 5.42 mW | | extracted |
 | Bias start-up to 5 % of the tail current (startup) | at most 10 us | 6.5 us | 8.2 us (ss_cold) | schematic bias, extracted core |
-| Model against transistors on HRR3 (agree) | at most 3 dB | 1.27 dB | 2.38 dB (ss_cold) | model and extracted |
+| Model against transistors on HRR3 (agree) | at most 3 dB | 1.29 dB | 2.40 dB (ss_cold) | model and extracted |
 | SAR bench failures, unknown outputs after reset (logic) | 0 | 0 | | RTL in Icarus |
 | SAR routed, worst slack at the slow / fast Liberty corner | at least 0 ns | | SLACK_SLOW / SLACK_FAST ns | OpenROAD flow |
 | SAR routed, routing DRC and antenna violations | 0 | VIOLATIONS | | OpenROAD flow |

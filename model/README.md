@@ -44,7 +44,7 @@ The run has five steps.
 | Step | Analysis | Gives |
 |---|---|---|
 | Code search | .ac at fLO, binary search over the attenuator code | the code whose gate amplitude is nearest the target |
-| LO transient | 30 ns and five LO periods at that code, the periods kept | A_LO and the LO's own 3rd, 5th and 7th harmonics at gp/gn, with their phases |
+| LO transient | 30 ns and nine LO periods at that code, the last five kept | A_LO and the LO's own 3rd, 5th and 7th harmonics at gp/gn, with their phases |
 | Vov0 move | operating points, three secant steps on a current taken from xp and xn | the quad's gate-source voltage at rest moved by the setting |
 | RF path | .ac at rest at fIF and n fLO + fIF, n = 1, 3, 5, 7 | the quad source drive v(xp,xn) against the RF pins |
 | Quad sweep | 11 DC gate offsets at A cos(k pi/10), each with .ac and .noise at 5 MHz | RF-to-IF transfer against the gate offset, IF noise |
@@ -102,9 +102,9 @@ with code 3, which gives 460 to 630 mVpp over the corners and an HRR3 of 20 to 2
 
 | Corner | LO (mVpp) | chain HRR3 | model HRR3 | error | Vov0 -10 / +10 mV | eq. 14 bound |
 |---|---|---|---|---|---|---|
-| tt | 542.9 | 22.25 | 20.98 | 1.27 | 19.41 / 23.21 | 19.48 |
-| ss_cold | 462.2 | 21.86 | 19.48 | 2.38 | 18.26 / 21.28 | 18.13 |
-| ff_hot | 631.1 | 22.86 | 22.30 | 0.56 | 20.48 / 24.87 | 20.62 |
+| tt | 542.9 | 22.25 | 20.96 | 1.29 | 19.39 / 23.18 | 19.50 |
+| ss_cold | 462.2 | 21.86 | 19.46 | 2.40 | 18.24 / 21.26 | 18.15 |
+| ff_hot | 631.1 | 22.86 | 22.27 | 0.58 | 20.46 / 24.83 | 20.65 |
 
 These are from `signoff sim signoff/consharm.toml agree --corner C` with the extracted core;
 the README names the CI run of the rows agree, agree_vov0 and agree_floor. The model's gain
@@ -113,7 +113,7 @@ agrees with the chain's within 0.3 to 0.5 dB in the same runs.
 ## Gain
 
 The gain is the IF amplitude for a unit tone at the RF pins: the eq. 10 sum for n = 1, which is
-a(1,1) A_LO / 2 with its higher odd terms, times the RF path's gain at 205 MHz over its gain at
+a(1,1) A_LO / 2 with its higher odd terms, times the RF path's gain at fLO + 5 MHz over its gain at
 5 MHz. With square-law devices this is eq. 4.
 
 ## Noise figure
@@ -155,7 +155,7 @@ which is eq. 5 with every density taken from the simulation.
 | lo_hd3_dbc, lo_hd5_dbc, lo_hd7_dbc | the LO's own harmonics at gp/gn |
 | quad_hrr3_db | HRR3 of the quad alone, without LO harmonics or RF path |
 | if_drop_mv | DC drop across the IF loads at rest, which follows the quad's current |
-| rf_rolloff_db | quad source drive at 1405 MHz against 205 MHz |
+| rf_rolloff_db | quad source drive at 7 fLO + 5 MHz against fLO + 5 MHz |
 | noise_aliasing | n_a of eq. 6 |
 | if_noise_nv | quad, loads and LO path at the IF, nV/sqrt(Hz) |
 | rf_noise_nv | RF side's own noise at the pins near the LO, nV/sqrt(Hz) |
