@@ -121,6 +121,8 @@ chain-crossings: build
 # need matplotlib.
 datasheet: build
 	@mkdir -p build/datasheet
+	@git diff --quiet HEAD -- model benches spice layout || { echo "datasheet: commit the model, benches and circuits first" >&2; exit 1; }
+	@git rev-parse --short HEAD > build/datasheet/revision
 	@for corner in $(CORNERS); do echo $$corner; done | \
 	  xargs -P 2 -I CORNER sh -c '$(SIGNOFF) sim $(CONFIG) datasheet --corner CORNER --out build/datasheet/CORNER \
 	    > build/datasheet/CORNER.log 2>&1 || { echo "datasheet CORNER: failed, see build/datasheet/CORNER.log"; exit 1; }'

@@ -81,10 +81,7 @@ def compare(measured, nominal, up, down):
 
 def main():
     try:
-        folder = bench.required("SIGNOFF_DIR")
-        header = bench.required("SIGNOFF_HEADER")
-        netlist = bench.required("SIGNOFF_NETLIST")
-        kelvin = float(bench.required("SIGNOFF_TEMP")) + 273.15
+        folder, header, netlist, kelvin = bench.signoff_run()
         measured = chain(folder, header, netlist)
         amplitude = measured["lo_amp_mvpp"]
         runs = [model(folder, header, netlist, amplitude, shift, kelvin) for shift in (0.0, VOV_SHIFT_MV, -VOV_SHIFT_MV)]

@@ -13,6 +13,12 @@ def required(name):
     return value
 
 
+def signoff_run():
+    """The run folder, model header, netlist and temperature in kelvin that signoff gives a command."""
+    kelvin = float(required("SIGNOFF_TEMP")) + 273.15
+    return required("SIGNOFF_DIR"), required("SIGNOFF_HEADER"), required("SIGNOFF_NETLIST"), kelvin
+
+
 @dataclass(frozen=True)
 class Settings:
     """One model run: the LO frequency, the code (searched for the target amplitude unless

@@ -38,10 +38,7 @@ def row(sweep, settings, results):
 
 def main():
     try:
-        folder = bench.required("SIGNOFF_DIR")
-        header = bench.required("SIGNOFF_HEADER")
-        netlist = bench.required("SIGNOFF_NETLIST")
-        kelvin = float(bench.required("SIGNOFF_TEMP")) + 273.15
+        folder, header, netlist, kelvin = bench.signoff_run()
         rows = []
 
         # LO FREQUENCY

@@ -1,7 +1,6 @@
 import csv
 import glob
 import os
-import subprocess
 import sys
 
 import matplotlib
@@ -33,6 +32,13 @@ def source_line(revision):
     return f"Model, extracted core, {COMMAND}, commit {revision}"
 
 
+def finish(figure, path, revision, note):
+    figure.text(0.01, 0.01, f"{source_line(revision)}. {note}", fontsize=6)
+    figure.tight_layout(rect=(0, 0.05, 1, 1))
+    figure.savefig(path, dpi=90)
+    plt.close(figure)
+
+
 def band_spans(axis, rows, colour):
     for entry in rows:
         if entry["in_band"]:
@@ -53,10 +59,7 @@ def plot_amplitude(tables, path, revision):
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("dB")
     axes[0].legend(fontsize=8)
-    figure.text(0.01, 0.01, source_line(revision) + ". Grey: the calibrated window, dashed: the 30 dB row.", fontsize=6)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    finish(figure, path, revision, "Grey: the calibrated window, dashed: the 30 dB row.")
 
 
 def plot_frequency(tables, path, revision):
@@ -77,10 +80,7 @@ def plot_frequency(tables, path, revision):
         axis.set_ylabel("dB")
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=8)
-    figure.text(0.01, 0.01, source_line(revision) + ". Shading: frequencies where a code lands in 85 to 115 mVpp.", fontsize=6)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    finish(figure, path, revision, "Shading: frequencies where a code lands in 85 to 115 mVpp.")
 
 
 def plot_band(tables, path, revision):
@@ -100,17 +100,16 @@ def plot_band(tables, path, revision):
         axis.set_xlabel("fLO (MHz)")
         axis.grid(alpha=0.3)
     axes[0].legend(fontsize=8)
-    figure.text(0.01, 0.01, source_line(revision) + ". Grey: the calibrated window, 85 to 115 mVpp.", fontsize=6)
-    figure.tight_layout(rect=(0, 0.05, 1, 1))
-    figure.savefig(path, dpi=90)
-    plt.close(figure)
+    finish(figure, path, revision, "Grey: the calibrated window, 85 to 115 mVpp.")
 
 
-def revision_of(root):
-    result = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True, text=True)
-    if result.returncode != 0:
-        raise RuntimeError("the commit of the run cannot be read")
-    return result.stdout.strip()
+def revision_of(folder):
+    """The commit that the sweeps ran on, as make datasheet recorded it."""
+    with open(os.path.join(folder, "revision")) as handle:
+        revision = handle.read().strip()
+    if not revision:
+        raise ValueError(f"{folder}/revision is empty")
+    return revision
 
 
 def main(argv):
@@ -119,7 +118,7 @@ def main(argv):
         return 2
     try:
         tables = read(argv[1])
-        revision = revision_of(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+        revision = revision_of(argv[1])
         plot_amplitude(tables, os.path.join(argv[2], "datasheet_hrr_amplitude.png"), revision)
         plot_frequency(tables, os.path.join(argv[2], "datasheet_gain_nf.png"), revision)
         plot_band(tables, os.path.join(argv[2], "datasheet_band.png"), revision)

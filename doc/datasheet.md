@@ -90,7 +90,7 @@ row names another run.
 | Row | Limit | Typical | Worst (corner) | From |
 |---|---|---|---|---|
 | Lowest of HRR3, HRR5, HRR7, calibrated (main_tt, hrr) | at least 30 dB | 58.5 dB | 52.1 dB (ss_cold) | extracted |
-| HRR3 / HRR5 / HRR7, calibrated | | 60.7 / 72.0 / 58.5 dB | 52.1 / 72.2 / 55.2 dB | extracted |
+| HRR3 / HRR5 / HRR7, calibrated | | 60.7 / 72.0 / 58.5 dB | 52.1 (ss_cold) / 72.0 (tt) / 55.2 dB (ff_hot) | extracted |
 | Lowest HRR over 30 mismatch samples a corner (hrr_mismatch) | at least 28 dB | | 49.5 dB (ff_hot, sample 29) | model |
 | Conversion gain at the calibrated amplitude (gain) | at least -4 dB | 5.8 dB | 3.4 dB (ff_hot) | extracted |
 | Conversion gain, model, beside the chain's (gain_model) | at least -4 dB | MODEL_GAIN_TT | MODEL_GAIN_WORST | model |
@@ -150,7 +150,18 @@ code range therefore calibrates only a band of LO frequencies. `make loband` (an
 LO path over every code, with the detector balance from short transients) gives the band in
 which some code lands within 85 to 115 mVpp:
 
-LOBAND_TABLE
+| Corner | Band | Code at 200 MHz | From |
+|---|---|---|---|
+| tt | below 50 to 290 MHz | 12 | extracted core |
+| ss_cold | below 50 to 237.5 MHz | 5 | extracted core |
+| ff_hot | 52.5 to 360 MHz | 21 | extracted core |
+| ss, resistors and capacitors low | CROSS_SS_RC_LOW | | extracted core |
+| ff, resistors and capacitors high | CROSS_FF_RC_HIGH | | extracted core |
+
+The band common to the three corners is 52.5 to 237.5 MHz (`make loband` on commit
+523097f). Its upper edge is where code 0 no longer reaches the window, which the filter and
+the Cc divider into the gate load set. Below the lower edge code 63 still leaves too much
+LO. The model's frequency sweep below shows the same edges in 50 MHz steps.
 
 ## Power by block
 
