@@ -44,7 +44,7 @@ RES_GAP = 1.0       # poly to poly inside a resistor array
 INTERP_UNIT = (5.73, 7.1)
 R1_UNIT = (5.73, 2.2)
 R2_UNIT = (1.41, 4.0)
-RB_UNIT = (1.41, 11.0)
+RB_UNIT = (1.41, 10.5)
 TRACK = 1.0         # gate tracks and MIM necks, narrow for their capacitance to ground
 
 # The MIM units keep each capacitor within 0.3 % of the single plate it replaces

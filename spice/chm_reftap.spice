@@ -111,8 +111,8 @@ xcln28 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
 xcln29 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
 xcln30 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
 xcln31 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
-xrbp rp vg vss sky130_fd_pr__res_high_po w=1.41 l=4.69
-xrbn rn vg vss sky130_fd_pr__res_high_po w=1.41 l=4.69
+xrbp rp vg vss sky130_fd_pr__res_high_po w=1.41 l=4.48
+xrbn rn vg vss sky130_fd_pr__res_high_po w=1.41 l=4.48
 
 * WIRE ESTIMATES
 cwrp rp vss 10f

@@ -17,8 +17,8 @@ xlpfq lqp lqn q1p q1n q2p q2n gqp gqn vss chm_lpf
 xattq q1p q1n q2p q2n b0 b1 b2 b3 b4 b5 vdd vss chm_atten
 xcgqp gqp vss sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5
 xcgqn gqn vss sky130_fd_pr__cap_mim_m3_1 w=33.5 l=33.5
-xrgqp gqp vg vss sky130_fd_pr__res_high_po w=1.41 l=11
-xrgqn gqn vg vss sky130_fd_pr__res_high_po w=1.41 l=11
+xrgqp gqp vg vss sky130_fd_pr__res_high_po w=1.41 l=10.5
+xrgqn gqn vg vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 
 * REFERENCE TAPS
 xrefi ph7 ph0 ph1 ph3 ph4 ph5 vg rp rn vss chm_reftap
