@@ -16,3 +16,9 @@ Fix
    ss_cold, and the worst LO harmonic over codes 0, 16 and 31 is HD7 at -47.2 dBc at tt,
    -48.3 at ss_cold and -45.7 at ff_hot (``make lohd`` and the same bench at ss_cold and
    ff_hot).
+
+   ``make crossings`` later put the gate high-pass at 7.9 MHz with ff transistors and high
+   passives, below the plan's 8 MHz. Rb and its copies on the Q path's gates and on the
+   reference tap are now 4.5 % shorter (l=10.5 and l=4.48), which gives 8.3 MHz there and
+   14.4 MHz with ss transistors and low passives (``signoff sim
+   crossings/consharm_crossings.toml mixer --corner C`` on commit beb9c16).

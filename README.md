@@ -113,11 +113,11 @@ every code) gives the band in which some code lands within 85 to 115 mVpp:
 
 The band common to the three corners is about 52.5 to 237.5 MHz. Its upper edge is code 0,
 which the filter and the Cc divider set. The corner figures come from `make loband` on
-commit b8ef10c, the passives crossings from `make crossings` before the core was drawn,
-when the schematic core gave about 1 dB more amplitude and so a higher upper edge.
+commit 523097f, the passives crossings from `make crossings` on the same commit.
 
 At a held code the gate amplitude follows the supply in proportion (0.55 % for 10 mV) and
-moves by at most 2.5 % over -40 to 85 C (`make lodrift`, schematic). Calibrated anywhere in
+moves by at most 3.1 % over -40 to 85 C, at ss (`make lodrift` on commit 523097f, extracted
+core). Calibrated anywhere in
 the specification's range, the amplitude then stays within 85 to 115 mVpp over 1.71 to
 1.89 V and -40 to 85 C, so no new calibration is needed for supply or temperature alone.
 The tightest case is a calibration at ss, 1.89 V, -40 C, with 4 % of supply left. The

@@ -134,7 +134,7 @@ over-strong LO gives.
 - After done the detectors' held nodes recover from their last reset for about 0.5 us, and
   the gate amplitude moves by up to 0.7 % with them.
 - At a held code the gate amplitude follows the supply in proportion (0.55 % for 10 mV) and
-  moves by at most 2.5 % over -40 to 85 C (`make lodrift`). A part calibrated near either end
+  moves by at most 3.1 % over -40 to 85 C (`make lodrift`, at ss). A part calibrated near either end
   of its window should be calibrated again after a supply move of more than about 2 %.
 - Over 30 fixed-seed mismatch samples at tt (`make cal-mismatch`, schematic) the calibrated
   amplitude has a mean of 104.1 mVpp and a sigma of 7.8 mVpp, and 2 of 30 samples leave the
@@ -207,10 +207,10 @@ bound, with the quad's and the LO's terms at their worst phase.
   lowest HRR is 52.6 and 49.6 dB at ff_hot, and the gain is at least 1.7 dB. Above the
   amplitude that code 0 reaches (164 mVpp at tt, 119 mVpp at ss_cold) the quad is swept at
   the stated amplitude and the LO's harmonics are scaled from code 0.
-- Gain and NF against fLO. Within the calibrated band the gain is 5.4 to 6.5 dB at tt,
-  8.6 to 9.5 dB at ss_cold and 2.5 to 3.7 dB at ff_hot, and falls with the LO amplitude
+- Gain and NF against fLO. Within the calibrated band the gain is 5.4 to 6.4 dB at tt,
+  8.6 to 9.3 dB at ss_cold and 2.5 to 3.6 dB at ff_hot, and falls with the LO amplitude
   beyond the band. The NF estimate at 200 MHz is 23.6 dB at tt, 20.3 dB at ss_cold and
-  26.3 dB at ff_hot. The specification states the NF at tt only.
+  26.4 dB at ff_hot. The specification states the NF at tt only.
 - LO band. Where code 0 no longer reaches 85 mVpp the SAR saturates (cal_sat). The lowest
   HRR stays above 44 dB from 100 to 500 MHz at every corner. It is lowest at 100 MHz,
   where the filter passes more of the LO's seventh harmonic.
@@ -230,12 +230,10 @@ Each item is also a row of signoff/pending, which CI prints.
   with the code and LO HD7 at the gates rises to -46 dBc at code 63 at ff_hot. At ss
   transistors with low passives it reaches -45.0 dBc at code 63, a code that this crossing
   does not use.
-- Gate coupling. The gate high-pass is 7.9 MHz with ff transistors and high passives,
-  slightly below the 8 MHz that keeps the reset kick common to both detectors.
 - Code margin. ss_cold calibrates at code 4 of 63, and ff transistors with high passives
   would land near code 2, so the attenuator's range sits towards its low end.
 - Noise. The NF estimate of 23.6 dB at tt meets the specification's 26 dB with 2.4 dB to
-  spare, 0.6 dB less than the design's budget. It is 26.3 dB at ff_hot.
+  spare, 0.6 dB less than the design's budget. It is 26.4 dB at ff_hot.
 - Linearity. IIP3 is -12.4 dBm at tt, against the specification's stretch goal of 0 dBm.
   The wide pair that the noise figure needs drives the quad's source nodes hard.
 - The attenuators, the Q path, the reference taps, the bias and the calibration blocks are
