@@ -3,10 +3,12 @@ Review runs
 
 These are the runs that cover the findings of the design review, with the command that made
 each figure. Unless a section says otherwise, the figures come from the make targets run on
-commit b8ef10c, which simulate the drawn core extracted (chm_core, capacitance only) and
-every other block from its schematic with estimated wire loads, without mismatch. The row
-figures of the chain, the model and the core come from ``.ci/run`` on a clean clone, as the
-README states. A run that is not built yet is named as such.
+commit 523097f (``make detref lohd atten-corners loband lodrift detkick mixnoise
+startup-corners chain-crossings``), which simulate the drawn core extracted (chm_core,
+capacitance only) and every other block from its schematic with estimated wire loads,
+without mismatch. Commit beb9c16 then shortened the gate bias resistors by 4.5 %, which moves
+the gate high-pass and nothing at 200 MHz that these tables show. The row figures of the
+chain, the model and the core come from ``.ci/run`` on a clean clone, as the README states.
 
 Reference amplitude over corners (findings 1 and 13)
 ----------------------------------------------------
@@ -28,9 +30,8 @@ attenuator's branch before the core was drawn, the same bench gave 0.926 of tt a
 1.71 V, 85 C and 1.071 at ss, 1.89 V, -40 C. The two supply crossings are rows of their
 own on the chain (lo_amp_ff_low_supply and lo_amp_ss_high_supply).
 
-At a held code, ``make lodrift`` (schematic core, attenuator branch) gives a gate amplitude
-exactly proportional to the supply (0.55 % for 10 mV) that moves by at most 2.5 % over
--40 to 85 C.
+At a held code, ``make lodrift`` gives a gate amplitude exactly proportional to the supply
+(0.55 % for 10 mV) that moves over -40 to 85 C by 2.1 % at tt, 3.1 % at ss and 1.5 % at ff.
 
 LO harmonics at the gates (finding 2)
 -------------------------------------
@@ -40,14 +41,14 @@ LO harmonics at the gates (finding 2)
 ========  ====  ===========  =========  =========  =========
 corner    code  gates mVpp   HD3 dBc    HD5 dBc    HD7 dBc
 ========  ====  ===========  =========  =========  =========
-tt        0     163.9        -60.1      -68.1      -52.7
-tt        32    62.1         -56.0      -65.1      -48.6
-tt        63    38.1         -55.6      -64.4      -47.6
-ss_cold   0     118.4        -61.0      -67.7      -54.5
+tt        0     164.1        -60.0      -68.1      -52.7
+tt        32    62.2         -56.0      -65.1      -48.6
+tt        63    38.2         -55.6      -64.4      -47.6
+ss_cold   0     118.5        -61.0      -67.7      -54.5
 ss_cold   32    47.4         -55.4      -64.4      -50.0
 ss_cold   63    29.5         -54.8      -63.6      -48.8
-ff_hot    0     226.2        -56.7      -68.4      -50.6
-ff_hot    32    81.4         -56.5      -65.8      -46.9
+ff_hot    0     226.5        -56.6      -68.4      -50.6
+ff_hot    32    81.5         -56.5      -65.8      -46.9
 ff_hot    63    49.4         -56.4      -65.2      -46.1
 ========  ====  ===========  =========  =========  =========
 
@@ -62,7 +63,8 @@ Detector and comparator offset (finding 3)
 ------------------------------------------
 
 ``make cal-mismatch`` (30 fixed-seed samples at tt, whole IP with the SAR, schematic core,
-attenuator branch) gives a calibrated amplitude of 104.1 mVpp mean and 7.8 mVpp sigma, from
+run before the core was drawn and not repeated since, because 30 chains on the extracted core
+take about 300 CPU-minutes) gives a calibrated amplitude of 104.1 mVpp mean and 7.8 mVpp sigma, from
 84.3 to 128.6 mVpp over codes 8 to 22. Two samples fall outside 85 to 115 mVpp. The spread
 is about 0.45 mV of detector and comparator offset at 1 sigma, against the plan's 0.5 mV at
 3 sigma (doc/notes/calibration-offset.rst). Open, and listed in signoff/pending.
@@ -71,7 +73,7 @@ Reset kick (finding 4)
 ----------------------
 
 ``make detkick`` (tt, whole IP at code 16 and 17, det_rst toggling with the SAR's timing
-against held low) gives pk - ref at the strobe 0.040 mV apart, 0.28 of the 0.141 mV code
+against held low) gives pk - ref at the strobe 0.041 mV apart, 0.29 of the 0.142 mV code
 step, where the plan allows a tenth. The 10 pF reference load makes rp/rn about twice the
 capacitance of gp/gn, so the same follower charge kicks the two nodes differently. On the
 attenuator's branch with the schematic core it was 0.44 of a step. It is a fixed offset of
@@ -94,18 +96,18 @@ Quad Vov0 and headroom over corners (finding 6)
 -----------------------------------------------
 
 ``signoff sim signoff/consharm.toml mixer --corner C`` (schematic mixer, clean 100 mVpp
-LO), on commit 2960037 for tt and ss_cold and b8ef10c for ff_hot:
+LO), on commit b103f38:
 
-========  =========  =========  ===========  ===========  =========
-corner    quad (uA)  Vov0 (mV)  tail margin  pair margin  gain (dB)
-========  =========  =========  ===========  ===========  =========
-tt        56.8       103.6      137 mV       138 mV       5.6
-ss_cold   45.2       63.5       126 mV       121 mV       8.5
-ff_hot    70.6       146.8      141 mV       102 mV       3.1
-========  =========  =========  ===========  ===========  =========
+========  =========  =========  ===========  ===========  =========  ============
+corner    quad (uA)  Vov0 (mV)  tail margin  pair margin  gain (dB)  LO high-pass
+========  =========  =========  ===========  ===========  =========  ============
+tt        56.8       103.6      136 mV       134 mV       6.0        10.8 MHz
+ss_cold   45.2       63.5       126 mV       121 mV       8.5        8.8 MHz
+ff_hot    71.0       146.8      142 mV       142 mV       3.6        13.5 MHz
+========  =========  =========  ===========  ===========  =========  ============
 
-The ff_hot run predates the VG replica's final resistor, which raised VG by about 40 mV and
-so the pair margin by about as much.
+The model at 85 and 115 mVpp (``make datasheet``, commit beb9c16) keeps the lowest HRR at
+52.6 and 49.6 dB and the gain at 1.7 and 4.4 dB at ff_hot, the worst corner for both.
 
 Attenuator (findings 8, 10 and 14)
 ----------------------------------
@@ -145,6 +147,27 @@ ff_hot     52.5 MHz       360 MHz         21
 =========  =============  ==============  ================
 
 The band common to the corners is about 52.5 to 237.5 MHz on the extracted core.
+
+The model's sweep (``make datasheet``, commit beb9c16) shows the same edges in 50 MHz steps:
+code 0 still reaches the window at 250 MHz at tt, 200 MHz at ss_cold and 350 MHz at ff_hot.
+
+Model against the chain (finding 7)
+-----------------------------------
+
+``signoff sim signoff/consharm.toml agree --corner C`` runs the chain at 70 MHz with the
+attenuator held at code 3 and then the model at the amplitude that the chain measured, once
+with Vov0 as it is and once moved by 10 mV either way (doc/notes/model-agreement.rst). The
+row figures are in the README's table.
+
+========  ==========  ===========  ===========  =======  ==================  ============
+corner    LO (mVpp)   chain HRR3   model HRR3   error    Vov0 -10 / +10 mV   above floor
+========  ==========  ===========  ===========  =======  ==================  ============
+tt        542.9       22.25        20.96        1.29     19.39 / 23.18       31.9
+ss_cold   462.2       21.86        19.46        2.40     18.24 / 21.26       28.7
+ff_hot    631.1       22.86        22.27        0.58     20.46 / 24.83       34.2
+========  ==========  ===========  ===========  =======  ==================  ============
+
+These runs were made on commit efbce18, before the gate high-pass change.
 
 Analysis floor (finding 16)
 ---------------------------

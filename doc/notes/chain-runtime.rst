@@ -16,6 +16,8 @@ Fix
    5 minutes at tt in CI.
 
    With the core drawn and simulated extracted, window B moved to 1.8 to 2.2 us and the
-   attenuator at six bits, one chain run takes 8 to 11 minutes of one thread in CI (``.ci/run``
-   on commit 2960037, five chain runs beside the model's 91). The whole CI run took 19.9
-   minutes on 8 cores.
+   attenuator at six bits, one chain run takes 7 to 8 minutes of one thread in CI (``.ci/run``
+   on commit b103f38, five chain runs beside the model's 93 runs, three agreement runs of
+   about 3 minutes and the SAR's flow of about 1 minute). The whole CI run took 19.9 minutes
+   on 8 cores. An earlier CI run with other simulations beside it took the tt chain past
+   its former 15-minute limit, so the chain benches now have 20 minutes.

@@ -15,5 +15,5 @@ Fix
    The VG replica runs at 40 uA (xmpg 32/1, xmqr 36/1.5 and a quarter of the resistor, at the
    same current density, so VG stays within 6 mV of its former level). The start-up bench also
    holds VG to within 10 mV of its final value. Start-up now takes 6.5 us at tt, 8.2 us at
-   ss_cold and 5.0 us at ff_hot (``.ci/run`` on commit 2960037, row startup). The replica
+   ss_cold and 5.0 us at ff_hot (``.ci/run`` on commit b103f38, row startup). The replica
    costs about 55 uW more.

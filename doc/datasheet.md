@@ -84,40 +84,42 @@ worst over the corners, and where the figure comes from. The corners are tt, ss_
 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and
 capacitors low). "Extracted" means that chm_core is simulated from its extracted layout
 (capacitance only) with every other block from its schematic and the SAR in the loop.
-Every figure below comes from `.ci/run` on a clean clone of commit COMMIT_CI unless its
+Every figure below comes from `.ci/run` on a clean clone of commit b103f38 unless its
 row names another run.
 
 | Row | Limit | Typical | Worst (corner) | From |
 |---|---|---|---|---|
-| Lowest of HRR3, HRR5, HRR7, calibrated (main_tt, hrr) | at least 30 dB | 58.5 dB | 52.1 dB (ss_cold) | extracted |
-| HRR3 / HRR5 / HRR7, calibrated | | 60.7 / 72.0 / 58.5 dB | 52.1 (ss_cold) / 72.0 (tt) / 55.2 dB (ff_hot) | extracted |
-| Lowest HRR over 30 mismatch samples a corner (hrr_mismatch) | at least 28 dB | | 49.5 dB (ff_hot, sample 29) | model |
-| Conversion gain at the calibrated amplitude (gain) | at least -4 dB | 5.8 dB | 3.4 dB (ff_hot) | extracted |
-| Conversion gain, model, beside the chain's (gain_model) | at least -4 dB | MODEL_GAIN_TT | MODEL_GAIN_WORST | model |
-| Calibrated LO amplitude at the gates (lo_amp) | 85 to 115 mVpp | 103.1 mVpp | 100.9 to 105.4 mVpp | extracted |
-| The same at ff, 1.71 V, 85 C and at ss, 1.89 V, -40 C | 85 to 115 mVpp | | 97.9 and 111.7 mVpp | extracted |
+| Lowest of HRR3, HRR5, HRR7, calibrated (main_tt, hrr) | at least 30 dB | 58.5 dB | 52.2 dB (ss_cold) | extracted |
+| HRR3 / HRR5 / HRR7, calibrated | | 60.8 / 71.9 / 58.5 dB | 52.2 (ss_cold) / 71.9 (tt) / 55.2 dB (ff_hot) | extracted |
+| Lowest HRR over 30 mismatch samples a corner (hrr_mismatch) | at least 28 dB | 49.3 dB (tt) | 49.3 dB (ff_hot, sample 29) | model |
+| Conversion gain at the calibrated amplitude (gain) | at least -4 dB | 5.7 dB | 3.4 dB (ff_hot) | extracted |
+| Conversion gain, model, beside the chain's (gain_model) | at least -4 dB | 5.8 dB | 3.1 dB (ff_hot) | model |
+| Calibrated LO amplitude at the gates (lo_amp) | 85 to 115 mVpp | 103.0 mVpp | 100.8 to 105.2 mVpp | extracted |
+| The same at ff, 1.71 V, 85 C and at ss, 1.89 V, -40 C | 85 to 115 mVpp | | 97.8 and 111.6 mVpp | extracted |
 | DSB NF, 5 MHz IF, 50 ohm source (nf), an estimate from .noise | at most 26 dB | 23.6 dB | | model |
 | Total power, supply and phase inputs (power) | at most 8 mW | 5.42 mW | | extracted |
 | Bias start-up to 5 % of the tail current (startup) | at most 10 us | 6.5 us | 8.2 us (ss_cold) | schematic bias, extracted core |
-| Model against transistors on HRR3 (agree) | at most 3 dB | 1.29 dB | 2.40 dB (ss_cold) | model and extracted |
+| Model against transistors on HRR3 (agree) | at most 3 dB | 1.27 dB | 2.38 dB (ss_cold) | model and extracted |
 | SAR bench failures, unknown outputs after reset (logic) | 0 | 0 | | RTL in Icarus |
-| SAR routed, worst slack at the slow / fast Liberty corner | at least 0 ns | | SLACK_SLOW / SLACK_FAST ns | OpenROAD flow |
-| SAR routed, routing DRC and antenna violations | 0 | VIOLATIONS | | OpenROAD flow |
+| SAR routed, worst slack at the slow / fast Liberty corner | at least 0 ns | | 1.017 / 0.195 ns (hold) | OpenROAD flow |
+| SAR routed, routing DRC and antenna violations | 0 | 0 | | OpenROAD flow |
 | IIP3 (stretch) | at least 0 dBm | -12.4 dBm | | extracted |
-| HRR3 at 50 mVpp (stretch) | at least 40 dB | at least 60.6 dB at 45.6 mVpp | | extracted |
+| HRR3 at 50 mVpp (stretch) | at least 40 dB | at least 60.6 dB at 45.5 mVpp | | extracted |
 | LO HD3, HD5, HD7 at the gates, codes 0, 32 and 63 (consharm_core) | at most -45 dBc | | -45.9 dBc (ff_hot, code 63) | extracted core alone |
 
-Before calibration, at the reset code 32, the lowest HRR is 54.4 to 57.8 dB and the gate
-amplitude 47.5 to 81.6 mVpp. The RF roll-off from 205 to 1420 MHz at the quad's source nodes
+Before calibration, at the reset code 32, the lowest HRR is 54.4 to 57.7 dB and the gate
+amplitude 47.5 to 81.4 mVpp. The RF roll-off from 205 to 1420 MHz at the quad's source nodes
 is -9.0 to -10.5 dB, and every HRR7 figure includes it. The chain flags any HRR figure that
 lies within 6 dB of its analysis floor (the highest non-tone IF bin below 25 MHz, -65.6 to
--70.3 dBc) as a bound. No calibrated figure of the rows is one. The HRR3 at 50 mVpp is, so it
+-70.1 dBc) as a bound. No calibrated figure of the rows is one. The HRR3 at 50 mVpp is, so it
 is given as a lower bound.
 
 The model and the chain are compared where the quad's own HRR3 dominates, at 70 MHz with the
 attenuator held at code 3 (460 to 630 mVpp at the gates, HRR3 of 20 to 23 dB). At 100 mVpp
 the quad's third-order coefficient crosses zero and the comparison would be ill-conditioned.
-Moving the quad's Vov0 by 10 mV either way moves the model's HRR3 there by at most 2.6 dB.
+Moving the quad's Vov0 by 10 mV either way moves the model's HRR3 there by at most 2.6 dB
+(row agree_vov0), and the chain's HRR3 there lies 28.7 to 34.0 dB above its analysis floor
+(row agree_floor).
 
 ## Calibration
 
@@ -141,7 +143,8 @@ over-strong LO gives.
   85 to 115 mVpp window. This is listed under known limitations.
 
 The SAR, routed alone by the kit's stock OpenROAD flow on sky130hd (`make flow`), has
-CELLS cells (no fill or tap cells counted) in a CORE_AREA um2 core of a DIE_AREA um2 die.
+134 cells (no fill or tap cells counted) in a 2,410 um2 core of a 3,600 um2 die. Its worst
+slack is hold in both corners, because the 50 ns clock leaves setup more than 35 ns.
 
 ## LO band
 
@@ -221,9 +224,10 @@ Each item is also a row of signoff/pending, which CI prints.
 
 - Calibration under mismatch. Over 30 samples at tt the calibrated amplitude has a sigma of
   7.8 mVpp, and 2 of 30 samples leave 85 to 115 mVpp (84.3 and 128.6 mVpp). The detector
-  and comparator offset is about 0.45 mV at 1 sigma, against the 0.5 mV at 3 sigma that the
-  design needs. The remedy is an offset-cancelled comparator (inputs swapped over two
-  searches) or larger preamplifier and sink devices.
+  and comparator offset is 0.46 mV at 1 sigma, mostly the preamplifier's input pair, against
+  the 0.5 mV at 3 sigma that the design needs. A larger pair cut it to 0.24 mV but slowed the
+  comparator past its bench, so the remedy is an offset-cancelled comparator (inputs swapped
+  over two searches).
 - Reset kick. The detector reset moves pk - ref by 0.28 of a code step at the strobe, a fixed
   offset of about 1 % in amplitude that every calibrated figure includes.
 - LO filter. The attenuator's output resistance is not small against R2, so pole 2 moves
