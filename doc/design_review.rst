@@ -230,10 +230,12 @@ crossings, by a reviewer who had no part in them.
      - On the extracted core ss_cold calibrates near code 4 of 63, and ff transistors with
        high passives would land near code 2, so the range sits at the wrong end.
      - serious
-     - Not fixed yet. Code 0 gives the most LO, so about 1 dB more LO at code 0 (less loss
-       in the Cc divider into the gate load) would centre the range. The first text of this
-       fix asked for more loss, which would have moved the codes further down.
-     - chain code at every corner. Listed in signoff/pending.
+     - No change. The estimate of code 2 came from the schematic core less 1.2 dB. On the
+       extracted core the crossing lands at code 4, so every corner and crossing calibrates
+       between codes 4 and 23. Code 0 gives the most LO, so more LO at code 0 (less loss in
+       the Cc divider) would be the way to widen the margin.
+     - chain code at every corner and supply crossing, ``make crossings`` (loband) at the
+       passives crossings.
    * - R3
      - The measured detector step is about 6.3 mV for each unit of ln A, so a 0.5 mV
        offset is about 8 % of amplitude, and tt lands at 103 mVpp. Two of 30 calibration

@@ -128,9 +128,9 @@ switch HD3 (dBc)       -88.2      -80.3      -94.6
 =====================  =========  =========  =========
 
 At ss_cold the extracted core calibrates at code 4, one code more than the plan's three
-from the end. With ff transistors and high passives ``make loband`` on the schematic core
-put the calibration at code 6, which the core's 1.2 dB of extracted loss would take to about
-code 2. This is listed in signoff/pending.
+from the end. With ff transistors and high passives ``make crossings`` on the extracted core
+puts it at code 4 as well (from the detector balance, not a chain run), so every corner and
+crossing calibrates between codes 4 and 23.
 
 LO band (finding 15)
 --------------------
@@ -208,22 +208,25 @@ Crossings
 ---------
 
 ``make crossings`` ran each block's shortest bench at ss, 1.71 V, -40 C; ff, 1.71 V, 85 C; ss
-transistors with low passives and ff transistors with high passives. It was run on the
-attenuator's branch, before the core was drawn and the mixer widened, so its mixer and
-start-up figures are of the first-cut mixer.
+transistors with low passives and ff transistors with high passives, on commit b103f38 with
+the core extracted.
 
 =====================  ================  ================  ================  ================
 block (bench)          ss_cold           ff, 1.71 V        ss, rc low        ff, rc high
 =====================  ================  ================  ================  ================
-attenuator (atten)     12.0 dB, 0.37     13.1 dB, 0.41     12.8 dB, 0.39     12.3 dB, 0.38
+attenuator (atten)     12.0 dB, 0.36     13.0 dB, 0.40     12.7 dB, 0.38     12.3 dB, 0.38
 reference (detref)     0.969 of tt       0.926             0.914             1.081
-LO path (lohd, worst)  -48.1 dBc         -45.3 dBc         -44.99 dBc        -48.4 dBc
+LO path (lohd, worst)  -48.8 dBc         -46.0 dBc         -45.7 dBc         -49.1 dBc
 comparator (comp)      0 errors          0 errors          0 errors          0 errors
-bias (startup)         reached           reached           reached           reached
-mixer LO high-pass     8.5 MHz           12.9 MHz          13.7 MHz          7.9 MHz
-calibration (loband)   100.2 mVpp        89.3 mVpp         92.7 mVpp         111.0 mVpp
+bias (startup)         8.2 us            5.0 us            4.9 us            8.4 us
+mixer LO high-pass     8.8 MHz           13.4 MHz          14.4 MHz          8.3 MHz
+calibration (loband)   96.7 mVpp, 5      95.1 mVpp, 21     94.3 mVpp, 23     107.0 mVpp, 4
+LO band (loband)       below 50 to 237.5 below 50 to 340   below 50 to 345   below 50 to 247.5
 =====================  ================  ================  ================  ================
 
-The attenuator figures are range and largest step. Two cases miss the plan and are listed
-in signoff/pending: HD7 at code 63 with ss transistors and low passives (0.01 dB over), and
-the gate high-pass at 7.9 MHz with ff transistors and high passives.
+The attenuator figures are range and largest step, and the calibration figures the gate
+amplitude and code at 200 MHz from the detector balance. Every block works at every
+crossing, and every figure meets the plan. Before the core was drawn the schematic core
+gave -44.99 dBc at code 63 with ss transistors and low passives, and the gate high-pass was
+7.9 MHz with ff transistors and high passives before Rb was shortened (commit beb9c16).
+The code at ff transistors with high passives, 4 of 63, is the closest to either end.

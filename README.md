@@ -96,7 +96,8 @@ lowest HRR is 54.4 to 57.7 dB and the gate amplitude 47.5 to 81.4 mVpp. The RF r
 includes it. Over the 30 model samples at tt the NF runs from 22.7 to 24.5 dB and the gain
 from 5.2 to 6.4 dB. The model's nominal NF of 23.6 dB is 0.6 dB over the plan's 23 dB
 budget. The model's gain at the calibrated code (row gain_model) lies within 0.6 dB of the
-chain's at every corner, and within 0.3 to 0.5 dB at the agreement point. The list of open items is signoff/pending, which CI prints.
+chain's at every corner, and within 0.3 to 0.5 dB at the agreement point. The list of open
+items is signoff/pending, which CI prints.
 
 ## LO band and recalibration
 
@@ -109,12 +110,12 @@ every code) gives the band in which some code lands within 85 to 115 mVpp:
 | tt | below 50 to 290 MHz | extracted core |
 | ss_cold | below 50 to 237.5 MHz | extracted core |
 | ff_hot | 52.5 to 360 MHz | extracted core |
-| ss, res and cap low | below 50 to 367.5 MHz | schematic core |
-| ff, res and cap high | 52.5 to 265 MHz | schematic core |
+| ss, res and cap low | below 50 to 345 MHz | extracted core |
+| ff, res and cap high | below 50 to 247.5 MHz | extracted core |
 
 The band common to the three corners is about 52.5 to 237.5 MHz. Its upper edge is code 0,
 which the filter and the Cc divider set. The corner figures come from `make loband` on
-commit 523097f, the passives crossings from `make crossings` on the same commit.
+commit 523097f, the passives crossings from `make crossings` on commit b103f38.
 
 At a held code the gate amplitude follows the supply in proportion (0.55 % for 10 mV) and
 moves by at most 3.1 % over -40 to 85 C, at ss (`make lodrift` on commit 523097f, extracted

@@ -138,6 +138,9 @@ over-strong LO gives.
 - At a held code the gate amplitude follows the supply in proportion (0.55 % for 10 mV) and
   moves by at most 3.1 % over -40 to 85 C (`make lodrift`, at ss). A part calibrated near either end
   of its window should be calibrated again after a supply move of more than about 2 %.
+- Every corner and crossing calibrates between codes 4 and 23 of 63 at 200 MHz, so the
+  code range sits towards its low end, with the least margin at ss_cold and with ff
+  transistors and high passives.
 - Over 30 fixed-seed mismatch samples at tt (`make cal-mismatch`, schematic) the calibrated
   amplitude has a mean of 104.1 mVpp and a sigma of 7.8 mVpp, and 2 of 30 samples leave the
   85 to 115 mVpp window. This is listed under known limitations.
@@ -158,11 +161,11 @@ which some code lands within 85 to 115 mVpp:
 | tt | below 50 to 290 MHz | 12 | extracted core |
 | ss_cold | below 50 to 237.5 MHz | 5 | extracted core |
 | ff_hot | 52.5 to 360 MHz | 21 | extracted core |
-| ss, resistors and capacitors low | CROSS_SS_RC_LOW | | extracted core |
-| ff, resistors and capacitors high | CROSS_FF_RC_HIGH | | extracted core |
+| ss, resistors and capacitors low | below 50 to 345 MHz | 23 | extracted core |
+| ff, resistors and capacitors high | below 50 to 247.5 MHz | 4 | extracted core |
 
 The band common to the three corners is 52.5 to 237.5 MHz (`make loband` on commit
-523097f). Its upper edge is where code 0 no longer reaches the window, which the filter and
+523097f, and `make crossings` on commit b103f38 for the passives crossings). Its upper edge is where code 0 no longer reaches the window, which the filter and
 the Cc divider into the gate load set. Below the lower edge code 63 still leaves too much
 LO. The model's frequency sweep below shows the same edges in 50 MHz steps.
 
@@ -231,11 +234,9 @@ Each item is also a row of signoff/pending, which CI prints.
 - Reset kick. The detector reset moves pk - ref by 0.28 of a code step at the strobe, a fixed
   offset of about 1 % in amplitude that every calibrated figure includes.
 - LO filter. The attenuator's output resistance is not small against R2, so pole 2 moves
-  with the code and LO HD7 at the gates rises to -46 dBc at code 63 at ff_hot. At ss
-  transistors with low passives it reaches -45.0 dBc at code 63, a code that this crossing
-  does not use.
-- Code margin. ss_cold calibrates at code 4 of 63, and ff transistors with high passives
-  would land near code 2, so the attenuator's range sits towards its low end.
+  with the code and LO HD7 at the gates rises to -46.0 dBc at code 63 at ff_hot and
+  -45.7 dBc with ss transistors and low passives, within the design's -45 dBc but with
+  little margin.
 - Noise. The NF estimate of 23.6 dB at tt meets the specification's 26 dB with 2.4 dB to
   spare, 0.6 dB less than the design's budget. It is 26.4 dB at ff_hot.
 - Linearity. IIP3 is -12.4 dBm at tt, against the specification's stretch goal of 0 dBm.
