@@ -165,8 +165,9 @@ which some code lands within 85 to 115 mVpp:
 | ff, resistors and capacitors high | below 50 to 247.5 MHz | 4 | extracted core |
 
 The band common to the three corners is 52.5 to 237.5 MHz (`make loband` on commit
-523097f, and `make crossings` on commit b103f38 for the passives crossings). Its upper edge is where code 0 no longer reaches the window, which the filter and
-the Cc divider into the gate load set. Below the lower edge code 63 still leaves too much
+523097f, and `make crossings` on commit b103f38 for the passives crossings). Its upper edge
+is where code 0 no longer reaches the window, which the filter and the Cc divider into the
+gate load set. Below the lower edge code 63 still leaves too much
 LO. The model's frequency sweep below shows the same edges in 50 MHz steps.
 
 ## Power by block
@@ -223,7 +224,7 @@ bound, with the quad's and the LO's terms at their worst phase.
 
 ## Known limitations
 
-Each item is also a row of signoff/pending, which CI prints.
+Each item but the last is also a row of signoff/pending, which CI prints.
 
 - Calibration under mismatch. Over 30 samples at tt the calibrated amplitude has a sigma of
   7.8 mVpp, and 2 of 30 samples leave 85 to 115 mVpp (84.3 and 128.6 mVpp). The detector
@@ -231,14 +232,14 @@ Each item is also a row of signoff/pending, which CI prints.
   the 0.5 mV at 3 sigma that the design needs. A larger pair cut it to 0.24 mV but slowed the
   comparator past its bench, so the remedy is an offset-cancelled comparator (inputs swapped
   over two searches).
-- Reset kick. The detector reset moves pk - ref by 0.28 of a code step at the strobe, a fixed
+- Reset kick. The detector reset moves pk - ref by 0.29 of a code step at the strobe, a fixed
   offset of about 1 % in amplitude that every calibrated figure includes.
 - LO filter. The attenuator's output resistance is not small against R2, so pole 2 moves
   with the code and LO HD7 at the gates rises to -46.0 dBc at code 63 at ff_hot and
   -45.7 dBc with ss transistors and low passives, within the design's -45 dBc but with
   little margin.
 - Noise. The NF estimate of 23.6 dB at tt meets the specification's 26 dB with 2.4 dB to
-  spare, 0.6 dB less than the design's budget. It is 26.4 dB at ff_hot.
+  spare, but is 0.6 dB over the design's 23 dB budget. It is 26.4 dB at ff_hot.
 - Linearity. IIP3 is -12.4 dBm at tt, against the specification's stretch goal of 0 dBm.
   The wide pair that the noise figure needs drives the quad's source nodes hard.
 - The attenuators, the Q path, the reference taps, the bias and the calibration blocks are
