@@ -9,8 +9,8 @@ xrinn rgn vrf vss sky130_fd_pr__res_high_po w=0.35 l=39
 * LO GATE BIAS
 * Rb (about 2.8 k) with the 3.3 pF LO coupling MIM and about 2.3 pF of quad and detector
 * gates places the LO high-pass near 10 MHz, and at 8 MHz or more with ff transistors and
-* high passives. The reference tap and the Q path's dummy
-* gate load copy this time constant, so change them together.
+* high passives. The reference tap and the Q path's dummy gate load copy this time
+* constant, so change them together.
 xrbp gp vg vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 xrbn gn vg vss sky130_fd_pr__res_high_po w=1.41 l=10.5
 

@@ -9,7 +9,11 @@ xmd idet idet vss vss sky130_fd_pr__nfet_01v8 w=100 l=20 nf=20 ad=29 as=29 pd=21
 xmf1p vdd gp pk vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=10 ad=58 as=58 pd=405.8 ps=405.8
 xmf1n vdd gn pk vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=10 ad=58 as=58 pd=405.8 ps=405.8
 xms1 pk idet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 ; 2 uA
-xmr1 pk idet sr1 vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32 ; 2 uA in reset
+* The reset sink is a quarter of the hold sink. One clock of reset still lowers the held node
+* by some 20 mV, far more than a code step moves it, and the kick that this drop couples
+* through the followers onto gp/gn and rp/rn, whose capacitances differ twofold, stays
+* under a tenth of a code step at the strobe.
+xmr1 pk idet sr1 vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; 0.5 uA in reset
 xmw1 sr1 rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xch1 pk vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
@@ -17,7 +21,7 @@ xch1 pk vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xmf2p vdd rp ref vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=10 ad=58 as=58 pd=405.8 ps=405.8
 xmf2n vdd rn ref vss sky130_fd_pr__nfet_01v8 w=200 l=2 nf=10 ad=58 as=58 pd=405.8 ps=405.8
 xms2 ref idet vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
-xmr2 ref idet sr2 vss sky130_fd_pr__nfet_01v8 w=20 l=20 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
+xmr2 ref idet sr2 vss sky130_fd_pr__nfet_01v8 w=5 l=20 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmw2 sr2 rst vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xch2 ref vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 

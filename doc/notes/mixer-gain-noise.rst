@@ -22,3 +22,24 @@ Fix
    The tail now carries about 5.5 times the quad's current, so a tail or bleed mirror error
    reaches the quad magnified that much. The model's mismatch samples include both
    mirrors.
+
+Budget of 23 dB
+   On the extracted core the NF estimate is 23.6 dB at tt, 0.6 dB over the plan's budget,
+   of which the extraction adds about 0.5 dB (23.1 dB on the schematic core). Three more
+   sizings were run on copies of commit b2af5b3 with chm_core simulated from its schematic
+   (``signoff sim signoff/consharm.toml model --corner tt --samples 0``):
+
+   ==================================================  =========  ==========
+   change                                              gain (dB)  NF (dB)
+   ==================================================  =========  ==========
+   none (as built)                                     6.3        23.1
+   pair and bleed 1.2 times wider, tail 18:1           6.8        22.7
+   quad at L = 2 um, same W/L                          5.9        23.2
+   both                                                6.5        22.7
+   ==================================================  =========  ==========
+
+   The quad's channel noise sets the NF, so a longer quad gains nothing, and each 20 % of
+   pair width buys about 0.4 dB. Meeting the budget on the extracted core would take a pair
+   about 1.4 times wider again, with about 0.5 mW more, less tail headroom at ss_cold and a
+   lower IIP3, which already misses its stretch row (doc/notes/iip3.rst). None was taken,
+   and the core is not redrawn for it.

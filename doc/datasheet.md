@@ -241,6 +241,7 @@ Each item but the last is also a row of signoff/pending, which CI prints.
 - Noise. The NF estimate of 23.6 dB at tt meets the specification's 26 dB with 2.4 dB to
   spare, but is 0.6 dB over the design's 23 dB budget. It is 26.4 dB at ff_hot.
 - Linearity. IIP3 is -12.4 dBm at tt, against the specification's stretch goal of 0 dBm.
-  The wide pair that the noise figure needs drives the quad's source nodes hard.
+  The wide pair that the noise figure needs drives the quad's source nodes hard. A
+  degenerated pair raised IIP3 by at most 3 dB and took the NF past 26 dB.
 - The attenuators, the Q path, the reference taps, the bias and the calibration blocks are
   not drawn yet, and are simulated from their schematics with estimated wire loads.
