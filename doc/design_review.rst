@@ -254,9 +254,10 @@ crossings, by a reviewer who had no part in them.
      - With rp/rn at about 11.7 pF against 5.6 pF on gp/gn the reset kick is no longer
        common to both detectors, and pk - ref moves by 0.44 of a step.
      - minor
-     - Not fixed yet. Reset the held nodes to a replica of their settled level, or match
-       the charge to capacitance ratio on D2.
-     - ``make detkick``. Listed in signoff/pending.
+     - The reset sinks carry a quarter of the hold current (0.5 uA), so one clock of reset
+       lowers the held nodes by some 20 mV and the kick is 0.05 of a step
+       (doc/notes/detector-reset-kick.rst).
+     - ``make detkick``, chain lo_amp at every corner and supply crossing.
    * - R6
      - The core row, the model's code search and its input check were still written for
        five bits, so codes 32 to 63 would go unchecked.

@@ -73,12 +73,11 @@ Reset kick (finding 4)
 ----------------------
 
 ``make detkick`` (tt, whole IP at code 16 and 17, det_rst toggling with the SAR's timing
-against held low) gives pk - ref at the strobe 0.041 mV apart, 0.29 of the 0.142 mV code
-step, where the plan allows a tenth. The 10 pF reference load makes rp/rn about twice the
-capacitance of gp/gn, so the same follower charge kicks the two nodes differently. On the
-attenuator's branch with the schematic core it was 0.44 of a step. It is a fixed offset of
-well under 1 % in amplitude, part of every calibrated figure of the chain. Open, and listed
-in signoff/pending.
+against held low) gives pk - ref at the strobe 0.0073 mV apart, 0.05 of the
+0.142 mV code step, within the plan's tenth (commit 9e1a150). With the reset sinks at
+the hold current it was 0.29 of a step on commit 523097f, because the 10 pF reference load
+makes rp/rn about twice the capacitance of gp/gn and the same follower charge kicks the two
+nodes differently (doc/notes/detector-reset-kick.rst).
 
 Quad flicker and noise (findings 5 and 12)
 ------------------------------------------
@@ -127,10 +126,10 @@ code nearest 100 mVpp  13         4          23
 switch HD3 (dBc)       -88.2      -80.3      -94.6
 =====================  =========  =========  =========
 
-At ss_cold the extracted core calibrates at code 4, one code more than the plan's three
-from the end. With ff transistors and high passives ``make crossings`` on the extracted core
-puts it at code 4 as well (from the detector balance, not a chain run), so every corner and
-crossing calibrates between codes 4 and 23.
+At ss_cold the chain on the extracted core calibrates at code 5 (``.ci/run`` on commit
+9e1a150), two codes more than the plan's three from the end. With ff transistors and high
+passives ``make crossings`` on the extracted core puts it at code 4 (from the detector
+balance, not a chain run), so every corner and crossing calibrates between codes 4 and 23.
 
 LO band (finding 15)
 --------------------

@@ -54,7 +54,7 @@ schematic. Its area is 63,374 um2 (chm_core.area_um2).
 
 The datasheet (doc/datasheet.md) gives every row with its typical and worst figure, the
 calibration sequence, the LO band, power, area and the model's curves. Figures from `.ci/run`
-on a clean clone of commit b103f38 (2026-12-23), which runs
+on a clean clone of commit 9e1a150 (2026-12-23), which runs
 `signoff run` on both configurations. The chain, iip3 and hrr50 simulate the drawn core
 extracted (capacitance only) with every other block from its schematic and the SAR in the
 loop. The model rows come from the Python model, which simulates the same netlists. The
@@ -62,19 +62,19 @@ worst corner is given, over tt, ss_cold and ff_hot unless the row names one.
 
 | Row | Limit | Figure | From | Worst at | Status |
 |---|---|---|---|---|---|
-| main_tt: lowest of HRR3, HRR5, HRR7, calibrated | at least 30 dB | 58.5 dB | extracted core | tt | met |
-| hrr: the same at every corner | at least 30 dB | 52.2 dB (58.5 at tt, 55.2 at ff_hot) | extracted core | ss_cold | met |
+| main_tt: lowest of HRR3, HRR5, HRR7, calibrated | at least 30 dB | 58.6 dB | extracted core | tt | met |
+| hrr: the same at every corner | at least 30 dB | 52.4 dB (58.6 at tt, 55.2 at ff_hot) | extracted core | ss_cold | met |
 | hrr_mismatch: the same over 30 samples a corner | at least 28 dB | 49.3 dB | model | ff_hot, sample 29 | met |
-| gain at the calibrated amplitude | at least -4 dB | 3.4 dB (5.7 at tt, 8.1 at ss_cold) | extracted core | ff_hot | met |
+| gain at the calibrated amplitude | at least -4 dB | 3.2 dB (5.8 at tt, 7.8 at ss_cold) | extracted core | ff_hot | met |
 | gain_model: the model's gain beside it | at least -4 dB | 3.1 dB (5.8 at tt, 8.6 at ss_cold) | model | ff_hot | met |
-| lo_amp: calibrated LO at the gates | 85 to 115 mVpp | 100.8 to 105.2 mVpp | extracted core | ff_hot | met |
-| lo_amp_ff_low_supply: ff, 1.71 V, 85 C | 85 to 115 mVpp | 97.8 mVpp | extracted core | | met |
-| lo_amp_ss_high_supply: ss, 1.89 V, -40 C | 85 to 115 mVpp | 111.6 mVpp | extracted core | | met |
+| lo_amp: calibrated LO at the gates | 85 to 115 mVpp | 97.7 to 103.2 mVpp | extracted core | tt | met |
+| lo_amp_ff_low_supply: ff, 1.71 V, 85 C | 85 to 115 mVpp | 92.9 mVpp | extracted core | | met |
+| lo_amp_ss_high_supply: ss, 1.89 V, -40 C | 85 to 115 mVpp | 108.0 mVpp | extracted core | | met |
 | nf: DSB noise figure, an estimate from .noise | at most 26 dB | 23.6 dB | model | tt | met |
 | power: supply plus phase inputs | at most 8 mW | 5.42 mW | extracted core | tt | met |
 | startup: settling after the supply ramp | at most 10 us | 8.2 us | schematic bias, extracted core | ss_cold | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | | met |
-| agree: model against the chain on HRR3 at 70 MHz, code 3 | at most 3 dB | 2.38 dB (1.27 at tt, 0.55 at ff_hot) | model and extracted core | ss_cold | met |
+| agree: model against the chain on HRR3 at 70 MHz, code 3 | at most 3 dB | 2.38 dB (1.27 at tt, 0.56 at ff_hot) | model and extracted core | ss_cold | met |
 | agree_vov0: the model's HRR3 there with Vov0 moved by 10 mV | at most 3 dB | 2.64 dB (2.28 at tt, 1.83 at ss_cold) | model | ff_hot | met |
 | agree_floor: the chain's HRR3 there against its floor | at least 20 dB | 28.7 dB (31.7 at tt, 34.0 at ff_hot) | extracted core | ss_cold | met |
 | flow_slack_slow, flow_slack_fast: SAR routed, 5 % derate | at least 0 ns | 1.017 ns slow, 0.195 ns fast (both hold) | OpenROAD flow | | met |
@@ -83,15 +83,15 @@ worst corner is given, over tt, ss_cold and ff_hot unless the row names one.
 | hrr3_50mvpp (stretch) | at least 40 dB | at least 60.6 dB at 45.5 mVpp (code 50), a bound | extracted core | tt | met |
 | lo_hd of consharm_core: worst LO HD3, HD5, HD7 at codes 0, 32, 63 | at most -45 dBc | -45.9 dBc | extracted core | ff_hot, code 63 | met |
 
-The chain prints the highest non-tone IF bin below 25 MHz as floor_db (-65.6 to -70.1 dBc
+The chain prints the highest non-tone IF bin below 25 MHz as floor_db (-75.8 to -81.2 dBc
 over the corners) and flags every HRR figure within 6 dB of it as a bound. No calibrated
 hrr_min figure is a bound. hrr50's HRR3 of 60.6 dB lies within 6 dB of its -62.6 dBc floor,
 because that bench runs without a reset and its detector is still settling, so it is a
 lower bound.
 
-The SAR lands on code 12 at tt, 4 at ss_cold and 21 at ff_hot (20 and 4 at the two supply
+The SAR lands on code 12 at tt, 5 at ss_cold and 22 at ff_hot (22 and 5 at the two supply
 crossings), with done high and cal_sat low in every run. Before calibration (code 32) the
-lowest HRR is 54.4 to 57.7 dB and the gate amplitude 47.5 to 81.4 mVpp. The RF roll-off from
+lowest HRR is 54.5 to 57.7 dB and the gate amplitude 47.5 to 81.4 mVpp. The RF roll-off from
 205 to 1420 MHz at the quad's source nodes is -9.0 to -10.5 dB, and every HRR7 figure
 includes it. Over the 30 model samples at tt the NF runs from 22.7 to 24.5 dB and the gain
 from 5.2 to 6.4 dB. The model's nominal NF of 23.6 dB is 0.6 dB over the plan's 23 dB
@@ -138,9 +138,10 @@ make test    # what CI runs: builds the SAR, runs pytest, then signoff run, then
 
 `.ci/run` installs the Python packages (numpy, pytest, gdstk), checks the tools and calls
 `make test`, which runs `signoff run` on signoff/consharm.toml and then on
-signoff/consharm_core.toml. The whole of `.ci/run` took 19.9 minutes on an 8-core machine
-in that run, with the five chain transients (7 to 8 minutes of one thread each, on the
-extracted core) setting the pace.
+signoff/consharm_core.toml. The whole of `.ci/run` took 24.1 minutes on an 8-core machine
+in that run, with one more bench (make detkick) running beside it, and 19.9 minutes alone on
+commit b103f38. The five chain transients (7 to 8 minutes of one thread each, on the
+extracted core) set the pace.
 
 Longer records are make targets whose results are in doc/review_runs.rst: `make crossings`
 (each block's shortest bench at slow and cold, fast and hot at 1.71 V, and passives against

@@ -10,7 +10,7 @@ stay more than 30 dB below the wanted tone.
 ## Features
 
 - HRR3, HRR5 and HRR7 above 52 dB after calibration at every corner, with the core extracted
-- Conversion gain of 3.4 to 8.1 dB from a 50 ohm source into the next stage's gate load
+- Conversion gain of 3.2 to 7.8 dB from a 50 ohm source into the next stage's gate load
 - On-chip sine LO: 1:sqrt2:1 resistor interpolator of eight phases, two-pole RC filter,
   6-bit attenuator between the poles
 - Amplitude calibration against a capacitive replica of the phases, with no DC threshold:
@@ -84,18 +84,18 @@ worst over the corners, and where the figure comes from. The corners are tt, ss_
 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and
 capacitors low). "Extracted" means that chm_core is simulated from its extracted layout
 (capacitance only) with every other block from its schematic and the SAR in the loop.
-Every figure below comes from `.ci/run` on a clean clone of commit b103f38 unless its
+Every figure below comes from `.ci/run` on a clean clone of commit 9e1a150 unless its
 row names another run.
 
 | Row | Limit | Typical | Worst (corner) | From |
 |---|---|---|---|---|
-| Lowest of HRR3, HRR5, HRR7, calibrated (main_tt, hrr) | at least 30 dB | 58.5 dB | 52.2 dB (ss_cold) | extracted |
-| HRR3 / HRR5 / HRR7, calibrated | | 60.8 / 71.9 / 58.5 dB | 52.2 (ss_cold) / 71.9 (tt) / 55.2 dB (ff_hot) | extracted |
+| Lowest of HRR3, HRR5, HRR7, calibrated (main_tt, hrr) | at least 30 dB | 58.6 dB | 52.4 dB (ss_cold) | extracted |
+| HRR3 / HRR5 / HRR7, calibrated | | 60.1 / 71.6 / 58.6 dB | 52.4 (ss_cold) / 71.0 (ss_cold) / 55.2 dB (ff_hot) | extracted |
 | Lowest HRR over 30 mismatch samples a corner (hrr_mismatch) | at least 28 dB | 49.3 dB (tt) | 49.3 dB (ff_hot, sample 29) | model |
-| Conversion gain at the calibrated amplitude (gain) | at least -4 dB | 5.7 dB | 3.4 dB (ff_hot) | extracted |
+| Conversion gain at the calibrated amplitude (gain) | at least -4 dB | 5.8 dB | 3.2 dB (ff_hot) | extracted |
 | Conversion gain, model, beside the chain's (gain_model) | at least -4 dB | 5.8 dB | 3.1 dB (ff_hot) | model |
-| Calibrated LO amplitude at the gates (lo_amp) | 85 to 115 mVpp | 103.0 mVpp | 100.8 to 105.2 mVpp | extracted |
-| The same at ff, 1.71 V, 85 C and at ss, 1.89 V, -40 C | 85 to 115 mVpp | | 97.8 and 111.6 mVpp | extracted |
+| Calibrated LO amplitude at the gates (lo_amp) | 85 to 115 mVpp | 103.2 mVpp | 97.7 to 103.2 mVpp | extracted |
+| The same at ff, 1.71 V, 85 C and at ss, 1.89 V, -40 C | 85 to 115 mVpp | | 92.9 and 108.0 mVpp | extracted |
 | DSB NF, 5 MHz IF, 50 ohm source (nf), an estimate from .noise | at most 26 dB | 23.6 dB | | model |
 | Total power, supply and phase inputs (power) | at most 8 mW | 5.42 mW | | extracted |
 | Bias start-up to 5 % of the tail current (startup) | at most 10 us | 6.5 us | 8.2 us (ss_cold) | schematic bias, extracted core |
@@ -107,11 +107,11 @@ row names another run.
 | HRR3 at 50 mVpp (stretch) | at least 40 dB | at least 60.6 dB at 45.5 mVpp | | extracted |
 | LO HD3, HD5, HD7 at the gates, codes 0, 32 and 63 (consharm_core) | at most -45 dBc | | -45.9 dBc (ff_hot, code 63) | extracted core alone |
 
-Before calibration, at the reset code 32, the lowest HRR is 54.4 to 57.7 dB and the gate
+Before calibration, at the reset code 32, the lowest HRR is 54.5 to 57.7 dB and the gate
 amplitude 47.5 to 81.4 mVpp. The RF roll-off from 205 to 1420 MHz at the quad's source nodes
 is -9.0 to -10.5 dB, and every HRR7 figure includes it. The chain flags any HRR figure that
-lies within 6 dB of its analysis floor (the highest non-tone IF bin below 25 MHz, -65.6 to
--70.1 dBc) as a bound. No calibrated figure of the rows is one. The HRR3 at 50 mVpp is, so it
+lies within 6 dB of its analysis floor (the highest non-tone IF bin below 25 MHz, -75.8 to
+-81.2 dBc) as a bound. No calibrated figure of the rows is one. The HRR3 at 50 mVpp is, so it
 is given as a lower bound.
 
 The model and the chain are compared where the quad's own HRR3 dominates, at 70 MHz with the
@@ -232,8 +232,6 @@ Each item but the last is also a row of signoff/pending, which CI prints.
   the 0.5 mV at 3 sigma that the design needs. A larger pair cut it to 0.24 mV but slowed the
   comparator past its bench, so the remedy is an offset-cancelled comparator (inputs swapped
   over two searches).
-- Reset kick. The detector reset moves pk - ref by 0.29 of a code step at the strobe, a fixed
-  offset of about 1 % in amplitude that every calibrated figure includes.
 - LO filter. The attenuator's output resistance is not small against R2, so pole 2 moves
   with the code and LO HD7 at the gates rises to -46.0 dBc at code 63 at ff_hot and
   -45.7 dBc with ss transistors and low passives, within the design's -45 dBc but with
