@@ -95,7 +95,7 @@ lowest HRR is 54.5 to 57.7 dB and the gate amplitude 47.5 to 81.4 mVpp. The RF r
 205 to 1420 MHz at the quad's source nodes is -9.0 to -10.5 dB, and every HRR7 figure
 includes it. Over the 30 model samples at tt the NF runs from 22.7 to 24.5 dB and the gain
 from 5.2 to 6.4 dB. The model's nominal NF of 23.6 dB is 0.6 dB over the plan's 23 dB
-budget. The model's gain at the calibrated code (row gain_model) lies within 0.6 dB of the
+budget. The model's gain at the calibrated code (row gain_model) lies within 0.8 dB of the
 chain's at every corner, and within 0.3 to 0.5 dB at the agreement point. The list of open
 items is signoff/pending, which CI prints.
 
