@@ -1,7 +1,7 @@
 import numpy as np
 
 from . import theory
-from .readout import EDGE_POINTS, IF_HZ, POINTS
+from .readout import EDGE_POINTS, HARMONIC_ORDERS, IF_HZ, POINTS
 
 
 def rf_response(inputs, n):
@@ -30,7 +30,7 @@ def vector_rejection(inputs, a, amplitude):
     transient. The transfer is taken through the whole gate waveform, so the LO terms see the
     quad's slope along the cycle rather than at rest."""
     scale = amplitude / inputs.amplitude
-    harmonics = {n: inputs.lo[n] * scale for n in theory.LO_ORDERS}
+    harmonics = {n: inputs.lo[n] * scale for n in HARMONIC_ORDERS}
     wanted = theory.waveform_conversion(a, harmonics, 1)
     return {n: abs(wanted / (theory.waveform_conversion(a, harmonics, n) * rf_response(inputs, n)))
             for n in theory.HARMONICS}

@@ -5,7 +5,6 @@ import numpy as np
 BOLTZMANN = 1.380649e-23
 T0_KELVIN = 290.0
 HARMONICS = (3, 5, 7)
-LO_ORDERS = (1, 3, 5, 7)
 PHASE_POINTS = 4096
 
 
@@ -44,14 +43,6 @@ def hrr_approx(a, amplitude, n):
 def lo_term(a, lo_harmonic):
     """H(LO,n) of eq. 15 for a unit RF tone."""
     return a[1] / 2 * lo_harmonic
-
-
-def rejection(wanted_a, unwanted_a, amplitude, n, lo_harmonic=0.0):
-    """Eq. 14 with separate coefficients for the wanted tone and the tone at the nth harmonic,
-    each holding its own RF path's response. The two unwanted terms add in magnitude."""
-    wanted = abs(conversion(wanted_a, amplitude, 1))
-    unwanted = abs(conversion(unwanted_a, amplitude, n)) + abs(lo_term(unwanted_a, lo_harmonic))
-    return wanted / unwanted
 
 
 def hrr(a, amplitude, n, lo_harmonic=0.0, response=1.0):
