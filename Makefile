@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all build sar interp gmid layout layout-png logic sim test pytest signoff pending \
-        detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift \
+        detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget \
         chain-crossings crossings cal-mismatch datasheet flow clean
 
 all: build
@@ -130,3 +130,11 @@ datasheet: build
 
 clean:
 	rm -rf build
+
+# LO LEVEL BUDGET
+# The best ladders behind the interpolator into the gate load, at the top band's edges.
+LOBUDGET_BENCHES := lobudget lobudget3 lobudget3h
+
+lobudget:
+	@for bench in $(LOBUDGET_BENCHES); do for corner in $(CORNERS); do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner ; done; done
