@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all build sar interp gmid layout layout-png logic sim test pytest signoff pending \
-        detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget \
+        detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles \
         chain-crossings crossings cal-mismatch datasheet flow clean
 
 all: build
@@ -138,3 +138,6 @@ LOBUDGET_BENCHES := lobudget lobudget3 lobudget3h
 lobudget:
 	@for bench in $(LOBUDGET_BENCHES); do for corner in $(CORNERS); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner ; done; done
+
+lopoles:
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) lopoles --corner $$corner; done

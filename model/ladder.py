@@ -1,5 +1,7 @@
 """RC ladder from the interpolator to the quad gates, for the LO level budget."""
 import argparse
+import os
+import sys
 
 import numpy as np
 
@@ -57,7 +59,59 @@ def best_ladder(poles, cg, band_low, band_top, source_r=INTERP_R, hd7_max=-47.0,
     return best
 
 
+def two_pole_magnitude(f, highpass, pole_low, pole_high):
+    return ((f / highpass) / np.sqrt(1 + (f / highpass) ** 2)
+            / np.sqrt((1 + (f / pole_low) ** 2) * (1 + (f / pole_high) ** 2)))
+
+
+def fit_poles(f, magnitude, f_max=1.5e9):
+    """Gate high-pass and two low-pass poles that fit |V(gate)| in log magnitude."""
+    f = np.asarray(f, dtype=float)
+    magnitude = np.asarray(magnitude, dtype=float)
+    if f.ndim != 1 or f.shape != magnitude.shape or len(f) < 20:
+        raise ValueError('the record needs matching frequency and magnitude columns, 20 points or more')
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude <= 0) or np.any(np.diff(f) <= 0):
+        raise ValueError('the record has a zero, negative or missing magnitude, or frequencies out of order')
+    keep = f <= f_max
+    f, log_mag = f[keep], np.log(magnitude[keep])
+    best = None
+    for highpass in np.geomspace(1e6, 30e6, 31):
+        for pole_low in np.geomspace(5e6, 1e9, 121):
+            pole_high = np.geomspace(pole_low, 5e9, 121)[:, None]
+            model = np.log(two_pole_magnitude(f[None, :], highpass, pole_low, pole_high))
+            gain = np.mean(log_mag - model, axis=1, keepdims=True)
+            error = np.sqrt(np.mean((log_mag - model - gain) ** 2, axis=1))
+            index = int(np.argmin(error))
+            if best is None or error[index] < best[0]:
+                best = (error[index], highpass, pole_low, float(pole_high[index, 0]))
+    error, highpass, pole_low, pole_high = best
+    return dict(highpass_hz=highpass, pole_low_hz=pole_low, pole_high_hz=pole_high,
+                fit_rms_db=20 * error / np.log(10))
+
+
+def read_record(path):
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] < 2:
+        raise ValueError(f'{path}: expected frequency and magnitude columns')
+    return data[:, 0], data[:, 1]
+
+
+def print_fits(names):
+    folder = os.environ.get('SIGNOFF_DIR', '.')
+    for name in names:
+        tag = os.path.splitext(os.path.basename(name))[0].split('_')[-1]
+        result = fit_poles(*read_record(os.path.join(folder, name)))
+        for key in ('highpass', 'pole_low', 'pole_high'):
+            print(f'{key}_{tag}_mhz = {result[key + "_hz"] / 1e6:.2f}')
+        print(f'fit_rms_{tag}_db = {result["fit_rms_db"]:.3f}')
+
+
 def main():
+    if len(sys.argv) > 1 and sys.argv[1] == 'fit':
+        if len(sys.argv) < 3:
+            sys.exit('usage: python3 -m model.ladder fit RECORD...')
+        print_fits(sys.argv[2:])
+        return
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument('--top', type=float, default=500e6)
     parser.add_argument('--tries', type=int, default=40000)

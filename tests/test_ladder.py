@@ -34,3 +34,36 @@ def test_search_is_repeatable():
     first = ladder.best_ladder(2, ladder.GATE_TODAY, 323e6, 500e6, tries=500, seed=3)
     second = ladder.best_ladder(2, ladder.GATE_TODAY, 323e6, 500e6, tries=500, seed=3)
     assert first[0] == second[0]
+
+
+def test_fit_finds_known_poles():
+    f = np.geomspace(1e6, 3e9, 200)
+    magnitude = 0.4 * ladder.two_pole_magnitude(f, 6e6, 45e6, 200e6)
+    result = ladder.fit_poles(f, magnitude)
+    assert result['highpass_hz'] == pytest.approx(6e6, rel=0.06)
+    assert result['pole_low_hz'] == pytest.approx(45e6, rel=0.05)
+    assert result['pole_high_hz'] == pytest.approx(200e6, rel=0.05)
+    assert result['fit_rms_db'] < 0.1
+
+
+def test_fit_keeps_low_and_high_pole_apart():
+    # The lower pole is reported first whichever order the record was made with.
+    f = np.geomspace(1e6, 3e9, 200)
+    one = ladder.fit_poles(f, ladder.two_pole_magnitude(f, 6e6, 300e6, 60e6))
+    two = ladder.fit_poles(f, ladder.two_pole_magnitude(f, 6e6, 60e6, 300e6))
+    assert one['pole_low_hz'] == pytest.approx(two['pole_low_hz'], rel=1e-6)
+    assert one['pole_low_hz'] < one['pole_high_hz']
+
+
+@pytest.mark.parametrize('magnitude', [np.zeros(50), np.full(50, np.nan), np.ones(10)])
+def test_fit_refuses_a_bad_record(magnitude):
+    f = np.geomspace(1e6, 1e9, len(magnitude))
+    with pytest.raises(ValueError):
+        ladder.fit_poles(f, magnitude)
+
+
+def test_fit_refuses_a_missing_column(tmp_path):
+    path = tmp_path / 'record.txt'
+    path.write_text('1e6\n2e6\n')
+    with pytest.raises(ValueError):
+        ladder.read_record(path)
