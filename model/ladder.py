@@ -44,7 +44,7 @@ def budget(source_r, sections, cg, band_low, band_top):
     return level, hd7
 
 
-def best_ladder(poles, cg, band_low, band_top, source_r=INTERP_R, hd7_max=-47.0, tries=40000, seed=1):
+def best_ladder(poles, cg, band_low, band_top, source_r=INTERP_R, hd7_max=-47.0, tries=150000, seed=1):
     """Random search for the most level at the band's top with HD7 held at the bottom."""
     rng = np.random.default_rng(seed)
     low = np.log([1.0, 0.05e-12] * poles)
@@ -101,7 +101,9 @@ def print_fits(names):
     for name in names:
         tag = os.path.splitext(os.path.basename(name))[0].split('_')[-1]
         result = fit_poles(*read_record(os.path.join(folder, name)))
-        for key in ('highpass', 'pole_low', 'pole_high'):
+        # The high-pass term only shapes the fit below 20 MHz: with p3 driven through the
+        # ladder it is not the gate network's own corner, so it is not printed.
+        for key in ('pole_low', 'pole_high'):
             print(f'{key}_{tag}_mhz = {result[key + "_hz"] / 1e6:.2f}')
         print(f'fit_rms_{tag}_db = {result["fit_rms_db"]:.3f}')
 
@@ -114,7 +116,7 @@ def main():
         return
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument('--top', type=float, default=500e6)
-    parser.add_argument('--tries', type=int, default=40000)
+    parser.add_argument('--tries', type=int, default=150000)
     args = parser.parse_args()
     print('source_ohm poles gate_pf band_ratio level_mvpp hd7_dbc sections (ohm, pF)')
     for source_r in (INTERP_R, 650.0, 490.0):
