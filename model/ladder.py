@@ -44,20 +44,51 @@ def budget(source_r, sections, cg, band_low, band_top):
     return level, hd7
 
 
-def best_ladder(poles, cg, band_low, band_top, source_r=INTERP_R, hd7_max=-47.0, tries=150000, seed=1):
-    """Random search for the most level at the band's top with HD7 held at the bottom."""
+def best_ladder(poles, cg, band_low, band_top, source_r=INTERP_R, hd7_max=-47.0, tries=20000,
+                steps=4000, restarts=5, seed=1):
+    """Most level at the band's top with HD7 held at its bottom: a random start, then a walk.
+
+    Each of the best few starts walks by random factors on every value, narrowing as it goes,
+    and keeps every move that raises the level without passing hd7_max.
+    """
     rng = np.random.default_rng(seed)
-    low = np.log([1.0, 0.05e-12] * poles)
+    low = np.log([1.0, 0.01e-12] * poles)
     high = np.log([3000.0, 10e-12] * poles)
-    best = (0.0, None, None)
-    for _ in range(tries):
-        values = np.exp(low + (high - low) * rng.random(2 * poles))
+
+    def score(log_values):
+        values = np.exp(log_values)
         sections = list(zip(values[0::2], values[1::2]))
         level, hd7 = budget(source_r, sections, cg, band_low, band_top)
-        if hd7 <= hd7_max and level > best[0]:
-            best = (level, hd7, sections)
-    return best
+        return (level if hd7 <= hd7_max else 0.0), hd7, sections
 
+    starts = []
+    for _ in range(tries):
+        candidate = low + (high - low) * rng.random(2 * poles)
+        level = score(candidate)[0]
+        if level > 0:
+            starts.append((level, candidate))
+    starts.sort(key=lambda item: -item[0])
+    best = (0.0, None, None)
+    for _, start in starts[:restarts]:
+        position, result = start, score(start)
+        for step in range(steps):
+            width = 0.3 * (1 - step / steps) + 0.005
+            candidate = np.clip(position + width * rng.normal(size=2 * poles), low, high)
+            trial = score(candidate)
+            if trial[0] > result[0]:
+                position, result = candidate, trial
+        if result[0] > best[0]:
+            best = result
+    return best
+    for step in range(steps):
+        width = 0.5 * (1 - step / steps) + 0.01
+        candidate = best_log.copy()
+        index = rng.integers(2 * poles)
+        candidate[index] = np.clip(candidate[index] + width * rng.normal(), low[index], high[index])
+        result = score(candidate)
+        if result[0] > best[0]:
+            best_log, best = candidate, result
+    return best
 
 def two_pole_magnitude(f, highpass, pole_low, pole_high):
     return ((f / highpass) / np.sqrt(1 + (f / highpass) ** 2)
@@ -116,7 +147,7 @@ def main():
         return
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument('--top', type=float, default=500e6)
-    parser.add_argument('--tries', type=int, default=150000)
+    parser.add_argument('--tries', type=int, default=20000)
     args = parser.parse_args()
     print('source_ohm poles gate_pf band_ratio level_mvpp hd7_dbc sections (ohm, pF)')
     for source_r in (INTERP_R, 650.0, 490.0):

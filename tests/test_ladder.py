@@ -31,8 +31,8 @@ def test_slow_corner_loses_level_and_fast_corner_loses_filtering():
 
 
 def test_search_is_repeatable():
-    first = ladder.best_ladder(2, ladder.GATE_TODAY, 323e6, 500e6, tries=500, seed=3)
-    second = ladder.best_ladder(2, ladder.GATE_TODAY, 323e6, 500e6, tries=500, seed=3)
+    first = ladder.best_ladder(2, ladder.GATE_TODAY, 323e6, 500e6, tries=300, steps=300, seed=3)
+    second = ladder.best_ladder(2, ladder.GATE_TODAY, 323e6, 500e6, tries=300, steps=300, seed=3)
     assert first[0] == second[0]
 
 
