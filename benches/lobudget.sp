@@ -1,5 +1,5 @@
 lobudget: the best two-pole ladder behind the kept interpolator, into today's gate load
-* Pole 1 is the interpolator's own resistance with C1, pole 2 is R2 with C2 and the gate
+* Pole 1 is the interpolator's own resistance with C1, pole 2 is R2 with the gate
 * node seen through Cc.
 * The sizes are the best that a search over a linear RC model of the ladder finds
 * (python3 -m model.ladder): the most level at 500 MHz at the slow corner, with LO HD7
@@ -18,12 +18,10 @@ xinterp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lip lin lqp lqn 0 chm_interp
 
 * LADDER, I AND Q ALIKE
 .subckt budget_ladder inp inn gp gn vss
-xc1p inp vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
-xc1n inn vss sky130_fd_pr__cap_mim_m3_1 w=26.6 l=26.6
-xr2p inp p3p vss sky130_fd_pr__res_high_po w=1.41 l=4
-xr2n inn p3n vss sky130_fd_pr__res_high_po w=1.41 l=4
-xc2p p3p vss sky130_fd_pr__cap_mim_m3_1 w=4.64 l=4.64
-xc2n p3n vss sky130_fd_pr__cap_mim_m3_1 w=4.64 l=4.64
+xc1p inp vss sky130_fd_pr__cap_mim_m3_1 w=26.0 l=26.0
+xc1n inn vss sky130_fd_pr__cap_mim_m3_1 w=26.0 l=26.0
+xr2p inp p3p vss sky130_fd_pr__res_high_po w=1.41 l=3.54
+xr2n inn p3n vss sky130_fd_pr__res_high_po w=1.41 l=3.54
 xccp p3p gp sky130_fd_pr__cap_mim_m3_1 w=40.6 l=40.6
 xccn p3n gn sky130_fd_pr__cap_mim_m3_1 w=40.6 l=40.6
 .ends

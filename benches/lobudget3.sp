@@ -1,5 +1,6 @@
 lobudget3: the best three-pole ladder behind the kept interpolator, into today's gate load
-* Three RC sections, the last one ending in the gate node seen through Cc.
+* Three RC sections, the last one ending in the gate node seen through Cc, which needs no
+* capacitor of its own.
 * The sizes are the best that a search over a linear RC model of the ladder finds
 * (python3 -m model.ladder): the most level at 500 MHz at the slow corner, with LO HD7
 * held at -47 dBc at 323 MHz at the fast corner, the bottom of a 1.55:1 top band. No level
@@ -17,16 +18,14 @@ xinterp ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 lip lin lqp lqn 0 chm_interp
 
 * LADDER, I AND Q ALIKE
 .subckt budget_ladder inp inn gp gn vss
-xcap inp vss sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
-xcan inn vss sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2
-xr1p inp p2p vss sky130_fd_pr__res_high_po w=2.85 l=3.19
-xr1n inn p2n vss sky130_fd_pr__res_high_po w=2.85 l=3.19
-xc1p p2p vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
-xc1n p2n vss sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
-xr2p p2p p3p vss sky130_fd_pr__res_high_po w=2.85 l=3.86
-xr2n p2n p3n vss sky130_fd_pr__res_high_po w=2.85 l=3.86
-xc2p p3p vss sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78
-xc2n p3n vss sky130_fd_pr__cap_mim_m3_1 w=3.78 l=3.78
+xcap inp vss sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+xcan inn vss sky130_fd_pr__cap_mim_m3_1 w=17.6 l=17.6
+xr1p inp p2p vss sky130_fd_pr__res_high_po w=2.85 l=2.8
+xr1n inn p2n vss sky130_fd_pr__res_high_po w=2.85 l=2.8
+xc1p p2p vss sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
+xc1n p2n vss sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
+xr2p p2p p3p vss sky130_fd_pr__res_high_po w=2.85 l=2.87
+xr2n p2n p3n vss sky130_fd_pr__res_high_po w=2.85 l=2.87
 xccp p3p gp sky130_fd_pr__cap_mim_m3_1 w=40.6 l=40.6
 xccn p3n gn sky130_fd_pr__cap_mim_m3_1 w=40.6 l=40.6
 .ends
