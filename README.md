@@ -101,7 +101,9 @@ items is signoff/pending, which CI prints.
 
 ## LO band and recalibration
 
-The gate path has two poles near 120 MHz while the reference tap is flat, so one code
+The gate path's two poles sit near 52 and 107 MHz at code 0 and near 96 and 180 MHz at
+code 63 (tt, extracted core, `make lopoles` on commit ce4365b), because the attenuator's
+shunt legs change the resistance that drives pole 2. The reference tap is flat, so one code
 range calibrates only a band of LO frequencies. `make loband` (an .ac of the LO path over
 every code) gives the band in which some code lands within 85 to 115 mVpp:
 
