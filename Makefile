@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all build sar interp gmid layout layout-png logic sim test pytest signoff pending \
-        detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles \
+        detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel \
         chain-crossings crossings cal-mismatch datasheet flow clean
 
 all: build
@@ -141,3 +141,8 @@ lobudget:
 
 lopoles:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) lopoles --corner $$corner; done
+
+# The level set by interpolator segments driven from the phases by kit gates, at tt
+lolevel:
+	$(PYTHON) benches/lolevel.py
+	$(SIGNOFF) sim $(CONFIG) lolevel --corner tt
