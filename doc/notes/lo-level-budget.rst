@@ -126,3 +126,50 @@ What follows
   add 2 to 3 dB.
 - In the top band the level at 323 MHz is about twice that at 500 MHz in every deck and
   corner, so at ss_cold 200 mVpp can be reached only near the band's bottom.
+
+A level control with no loss at its top code
+--------------------------------------------
+
+``make lolevel`` splits each arm of the I outputs into four equal segments. Each segment's
+phase end is driven by a kit AND gate (sky130_fd_sc_hd__and2_4) of its phase and its enable,
+so a disabled segment sits at vss and the output's resistance is the same at every code. The
+segments feed the three-pole ladder into the gate load with D1 at half area (as lobudget3h).
+Transient at tt, gate amplitude as the fundamental over 20 periods (schematic, commit
+65b5027):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Segments on
+     - 323 MHz (mVpp)
+     - 500 MHz (mVpp)
+     - Against four
+     - HD7 at 323 / 500 MHz (dBc)
+   * - 4
+     - 321.8
+     - 171.0
+     - 1
+     - -50.8 / -56.0
+   * - 3
+     - 233.6
+     - 124.1
+     - 0.726
+     - -50.9 / -55.9
+   * - 2
+     - 151.8
+     - 80.8
+     - 0.472
+     - -50.9 / -55.9
+   * - 1
+     - 74.5
+     - 39.8
+     - 0.232
+     - -51.0 / -55.8
+
+With all segments on, the level equals that of today's interpolator through the same ladder
+(318.6 and 171.2 mVpp from the .ac of lobudget3h at tt), so the gates cost no level. The
+ratio is the same at both frequencies, and HD7 does not move with the code, so the poles
+stay where the band puts them. The ratio runs 3 to 7 % under the count of segments, which a
+SAR does not mind as long as the steps stay monotonic. This was run at tt only. The gates'
+output resistance, their delay spread over mismatch and the step sizes of a seven-bit
+version have not been simulated.
