@@ -7,7 +7,7 @@ agree: Consharm at a fixed code and LO frequency where the quad's own HRR3 domin
 
 * DEVICE UNDER TEST
 * The detector is held and the comparator is never clocked.
-xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn b0 b1 b2 b3 b4 b5 0 0 cmp consharm
+xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn b0 b1 b2 b3 b4 b5 0 0 0 cmp consharm
 
 * SUPPLY
 vsup vsrc 0 {vdd}

@@ -11,7 +11,7 @@ rsup vsrc vdd 0.1
 
 * DEVICE UNDER TEST
 * The whole IP, detector held, RF inputs terminated.
-xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn bit0src bit1src bit2src bit3src bit4src bit5src 0 0 cmp consharm
+xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn bit0src bit1src bit2src bit3src bit4src bit5src 0 0 0 cmp consharm
 rrfp rfp 0 25
 rrfn rfn 0 25
 .include $ROOT/benches/include/ifload.inc

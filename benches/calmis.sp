@@ -3,7 +3,7 @@ calmis: the SAR's calibration alone, for mismatch samples of the detector, compa
 
 * DEVICE UNDER TEST
 * No RF tones, so the run ends once the search is done and the gates have been read.
-xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn a0 a1 a2 a3 a4 a5 detrst strobe cmp consharm
+xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn a0 a1 a2 a3 a4 a5 detrst strobe swap cmp consharm
 rrfp rfp 0 25
 rrfn rfn 0 25
 
@@ -15,14 +15,14 @@ rsup vsrc vdd 0.1
 .include $ROOT/benches/include/ifload.inc
 
 * SAR
-* Reset is released at 0.21 us, the search ends at 1.15 us and the gates are read from 1.2
-* to 1.3 us. The second clock source cancels the first from 1.2 us on.
+* Reset is released at 0.21 us, both passes end at 1.75 us and the gates are read from 1.8
+* to 1.9 us. The second clock source cancels the first from 1.8 us on.
 vclk clkrun 0 pulse(0 {vdd} 0.2u 100p 100p 24.9n 50n)
-vclkstop clkrun clk pulse(0 {vdd} 1.2u 100p 100p 24.9n 50n)
+vclkstop clkrun clk pulse(0 {vdd} 1.8u 100p 100p 24.9n 50n)
 vrst rstn 0 pwl(0 0 0.21u 0 0.2102u {vdd})
 abridge_in [cmp rstn clk] [dcmp drstn dclk] logic_in
-asar [dcmp drstn dclk] [dsat ddone dstrobe ddetrst d5 d4 d3 d2 d1 d0] sar
-abridge_out [dsat ddone dstrobe ddetrst d5 d4 d3 d2 d1 d0] [sat done strobe detrst a5 a4 a3 a2 a1 a0] logic_out
+asar [dcmp drstn dclk] [dsat ddone dswap dstrobe ddetrst d5 d4 d3 d2 d1 d0] sar
+abridge_out [dsat ddone dswap dstrobe ddetrst d5 d4 d3 d2 d1 d0] [sat done swap strobe detrst a5 a4 a3 a2 a1 a0] logic_out
 .model logic_in adc_bridge in_low=0.9 in_high=0.9 rise_delay=10p fall_delay=10p
 .model logic_out dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=100p t_fall=100p
 .model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/sar/chm_sar"]
@@ -30,18 +30,18 @@ abridge_out [dsat ddone dstrobe ddetrst d5 d4 d3 d2 d1 d0] [sat done strobe detr
 .control
 set noaskquit
 save v(vdd) v(xdut.gp) v(xdut.gn) v(xdut.rp) v(xdut.rn) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(done) v(sat)
-tran 20p 1.3u 0 20p
+tran 20p 1.9u 0 20p
 
 * RESULT OF THE SEARCH
-meas tran bit0 find v(a0) at=1.29u
-meas tran bit1 find v(a1) at=1.29u
-meas tran bit2 find v(a2) at=1.29u
-meas tran bit3 find v(a3) at=1.29u
-meas tran bit4 find v(a4) at=1.29u
-meas tran bit5 find v(a5) at=1.29u
-meas tran done_level find v(done) at=1.29u
-meas tran sat_level find v(sat) at=1.29u
-meas tran rail find v(vdd) at=1.29u
+meas tran bit0 find v(a0) at=1.89u
+meas tran bit1 find v(a1) at=1.89u
+meas tran bit2 find v(a2) at=1.89u
+meas tran bit3 find v(a3) at=1.89u
+meas tran bit4 find v(a4) at=1.89u
+meas tran bit5 find v(a5) at=1.89u
+meas tran done_level find v(done) at=1.89u
+meas tran sat_level find v(sat) at=1.89u
+meas tran rail find v(vdd) at=1.89u
 let half = rail / 2
 let code = (bit0 gt half) + 2*(bit1 gt half) + 4*(bit2 gt half) + 8*(bit3 gt half) + 16*(bit4 gt half) + 32*(bit5 gt half)
 let done_flag = done_level gt half

@@ -9,7 +9,7 @@ rsup vsrc vdd 0.1
 
 * DEVICE UNDER TEST
 * Code 32, detector held.
-xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn 0 0 0 0 0 vdd 0 0 cmp consharm
+xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn 0 0 0 0 0 vdd 0 0 0 cmp consharm
 rrfp rfp 0 25
 rrfn rfn 0 25
 .include $ROOT/benches/include/ifload.inc

@@ -2,7 +2,7 @@ iip3: Consharm with two tones at fLO + 6 and + 10 MHz, fixed attenuator code
 .include $ROOT/spice/consharm.spice
 
 * DEVICE UNDER TEST
-xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn a0 a1 a2 a3 a4 a5 0 0 cmp consharm
+xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn a0 a1 a2 a3 a4 a5 0 0 0 cmp consharm
 
 * SUPPLY
 vsup vsrc 0 {vdd}

@@ -11,7 +11,7 @@ rsup vsrc vdd 0.1
 
 * DEVICE UNDER TEST
 * The whole IP, detector tracking with its reset held low, RF inputs terminated.
-xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn b0 b1 b2 b3 b4 b5 0 0 cmp consharm
+xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn b0 b1 b2 b3 b4 b5 0 0 0 cmp consharm
 rrfp rfp 0 25
 rrfn rfn 0 25
 .include $ROOT/benches/include/ifload.inc
@@ -77,6 +77,8 @@ let balance_ratio = balance / $ref_1
 set balance_ratio = "$&balance_ratio"
 echo "balance_mvpp = $&balance"
 echo "balance_ratio = $&balance_ratio"
+let detector_mv_per_code = abs($diff_2 - $diff_1) / abs($second - $first)
+echo "detector_mv_per_code = $&detector_mv_per_code"
 
 * SEARCH OVER FREQUENCY
 * The SAR keeps the largest code whose gate amplitude is still above the threshold, so

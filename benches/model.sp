@@ -8,7 +8,7 @@ model: inputs of the Python model from one sample of Consharm (code search, LO h
 
 * DEVICE UNDER TEST
 * The detector is held and the comparator is never clocked.
-xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn b0 b1 b2 b3 b4 b5 0 0 cmp consharm
+xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn b0 b1 b2 b3 b4 b5 0 0 0 cmp consharm
 
 * SUPPLY
 vsup vsrc 0 {vdd}

@@ -4,7 +4,7 @@ startup: the bias from a dead supply and from its zero-current state
 * FIXTURE
 * The whole IP with the LO and logic inputs low, so every bias output sees its real load.
 .subckt fixture vdd
-xdut vdd 0 0 0 0 0 0 0 0 0 rfp rfn ifp ifn 0 0 0 0 0 0 0 0 cmp consharm
+xdut vdd 0 0 0 0 0 0 0 0 0 rfp rfn ifp ifn 0 0 0 0 0 0 0 0 0 cmp consharm
 rrp rfp 0 25
 rrn rfn 0 25
 xclp ifp 0 sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8

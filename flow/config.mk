@@ -16,8 +16,8 @@ export FAST_LIB_FILES = $(KIT_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # FLOORPLAN
 # The core is wide enough for the stock grid to place straps of both supplies on met4 and met5.
-export DIE_AREA      = 0 0 60 60
-export CORE_AREA     = 5.52 5.44 54.74 54.4
+export DIE_AREA      = 0 0 80 80
+export CORE_AREA     = 5.52 5.44 74.52 73.44
 export PLACE_DENSITY = 0.5
 
 # REPAIR

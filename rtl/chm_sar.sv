@@ -1,16 +1,26 @@
-// Successive-approximation search of the LO attenuator code, three clocks a bit.
+// Successive-approximation search of the LO level code in two passes of opposite comparator sense.
 `timescale 1ns / 1ps
 
 // rst_n must be held low until 10 us after the supply ramp and until the LO
 // phases are running. Decisions taken while the bias settles are wrong, and
 // the code they leave is kept, with done high, until the next reset.
-module chm_sar (
-    input  logic [2:0] in,   // {cmp, rst_n, clk}
-    output logic [9:0] out   // {cal_sat, done, strobe, det_rst, code[5:0]}
+module chm_sar #(
+    parameter int WIDTH          = 6,   // level code bits
+    parameter int FINE_BITS      = 4,   // bits searched again with swap high
+    // 3 x 0.46 mV of offset, doubled because the two passes see it with
+    // opposite signs, is 2.76 mV. The detector moves 0.2145 mV a code at
+    // 100 mVpp at tt (loband on the extracted core, commit 7de47b0), so 2.76 mV
+    // is 12.9 codes and passes 13 or more codes apart are flagged.
+    parameter int MAX_DIFFERENCE = 12
+) (
+    input  logic [2:0]       in,   // {cmp, rst_n, clk}
+    output logic [WIDTH+4:0] out   // {cal_sat, done, swap, strobe, det_rst, code}
 );
 
-  localparam logic [5:0] RESET_CODE = 6'b100000;
-  localparam logic [5:0] CODE_MAX   = 6'b111111;
+  localparam int INDEX_BITS = $clog2(WIDTH);
+  localparam logic [WIDTH-1:0] RESET_CODE = 1 << (WIDTH - 1);
+  localparam logic [WIDTH-1:0] CODE_MAX   = '1;
+  localparam logic [FINE_BITS-1:0] FINE_MAX = '1;
 
   // PORTS
   logic clk, rst_n, cmp;
@@ -18,9 +28,9 @@ module chm_sar (
   assign rst_n = in[1];
   assign cmp   = in[2];
 
-  logic [5:0] code;
-  logic       det_rst, strobe, done, cal_sat;
-  assign out = {cal_sat, done, strobe, det_rst, code};
+  logic [WIDTH-1:0] code;
+  logic             det_rst, strobe, swap, done, cal_sat;
+  assign out = {cal_sat, done, swap, strobe, det_rst, code};
 
   // STATE
   typedef enum logic [1:0] {
@@ -30,34 +40,54 @@ module chm_sar (
     STROBE = 2'd3
   } phase_t;
 
-  phase_t     phase;
-  logic [2:0] bit_index;
-  logic [5:0] decided;
-  logic [5:0] next_trial;
+  phase_t                phase;
+  logic [INDEX_BITS-1:0] bit_index;
+  logic [WIDTH-1:0]      first_code;   // result of the first pass
+  logic [WIDTH-1:0]      decided;
+  logic [WIDTH-1:0]      next_trial;
+  logic [WIDTH-1:0]      fine_start;
+  logic [WIDTH:0]        mean;
+  logic [WIDTH-1:0]      difference;
+  logic                  saturated;
 
   // DECISION
+  // With swap high the comparator's inputs are exchanged, so a low cmp then
+  // means the LO is above the reference.
   always_comb begin
     decided = code;
-    if (!cmp) decided[bit_index] = 1'b0;
+    if (!(cmp ^ swap)) decided[bit_index] = 1'b0;
     next_trial = decided;
-    if (bit_index != 3'd0) next_trial[bit_index - 3'd1] = 1'b1;
+    if (bit_index != '0) next_trial[bit_index - 1'b1] = 1'b1;
   end
+
+  // SECOND PASS AND RESULT
+  // The second pass keeps the first pass's upper bits, so both ends of its
+  // window count as saturation as well as the ends of the whole range.
+  assign fine_start = {decided[WIDTH-1:FINE_BITS], 1'b1, {(FINE_BITS - 1){1'b0}}};
+  assign mean = ({1'b0, first_code} + {1'b0, decided} + 1'b1) >> 1;
+  assign difference = (first_code > decided) ? first_code - decided : decided - first_code;
+  assign saturated = (first_code == '0) || (first_code == CODE_MAX)
+                  || (decided[FINE_BITS-1:0] == '0) || (decided[FINE_BITS-1:0] == FINE_MAX)
+                  || (difference > MAX_DIFFERENCE);
 
   // SEARCH
   // The comparator is read on the edge that ends the strobe clock. A high cmp
-  // means the LO is still above the reference, so the trial bit (more
-  // attenuation) is kept. The same edge sets the next trial bit and resets the
-  // detector, so the detector sees one clock of reset and one of tracking
-  // before each strobe.
+  // in the first pass means the LO is still above the reference, so the trial
+  // bit (more attenuation) is kept. The same edge sets the next trial bit and
+  // resets the detector, so the detector sees one clock of reset and one of
+  // tracking before each strobe. swap changes on such an edge too, while the
+  // held nodes are in reset.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      code      <= RESET_CODE;
-      phase     <= START;
-      bit_index <= 3'd5;
-      det_rst   <= 1'b0;
-      strobe    <= 1'b0;
-      done      <= 1'b0;
-      cal_sat   <= 1'b0;
+      code       <= RESET_CODE;
+      first_code <= RESET_CODE;
+      phase      <= START;
+      bit_index  <= INDEX_BITS'(WIDTH - 1);
+      det_rst    <= 1'b0;
+      strobe     <= 1'b0;
+      swap       <= 1'b0;
+      done       <= 1'b0;
+      cal_sat    <= 1'b0;
     end else if (!done) begin
       case (phase)
         START: begin
@@ -75,15 +105,23 @@ module chm_sar (
         end
         STROBE: begin
           strobe <= 1'b0;
-          if (bit_index == 3'd0) begin
-            code    <= decided;
-            done    <= 1'b1;
-            cal_sat <= (decided == 6'd0) || (decided == CODE_MAX);
-          end else begin
+          if (bit_index != '0) begin
             code      <= next_trial;
             det_rst   <= 1'b1;
-            bit_index <= bit_index - 3'd1;
+            bit_index <= bit_index - 1'b1;
             phase     <= RESET;
+          end else if (!swap) begin
+            first_code <= decided;
+            code       <= fine_start;
+            swap       <= 1'b1;
+            det_rst    <= 1'b1;
+            bit_index  <= INDEX_BITS'(FINE_BITS - 1);
+            phase      <= RESET;
+          end else begin
+            code    <= mean[WIDTH-1:0];
+            swap    <= 1'b0;
+            done    <= 1'b1;
+            cal_sat <= saturated;
           end
         end
         default: phase <= START;

@@ -1,5 +1,5 @@
 .subckt consharm vdd vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn att0 att1 att2 att3 att4 att5
-+ det_rst strobe cmp
++ det_rst strobe swap cmp
 
 * CORE
 * Interpolator, I filter with its gate coupling, and mixer, as drawn.
@@ -47,7 +47,7 @@ xbias vdd vss itail vg vrf idet chm_bias
 
 * CALIBRATION
 xdet gp gn rp rn rst pk ref idet vdd vss chm_peakdet
-xcomp pk ref stb q qb vdd vss chm_comp
+xcomp pk ref stb swp q qb vdd vss chm_comp
 
 * LOGIC INTERFACE
 xbuf0 att0 vss vss vdd vdd b0 sky130_fd_sc_hd__buf_2
@@ -58,6 +58,7 @@ xbuf4 att4 vss vss vdd vdd b4 sky130_fd_sc_hd__buf_2
 xbuf5 att5 vss vss vdd vdd b5 sky130_fd_sc_hd__buf_2
 xbufr det_rst vss vss vdd vdd rst sky130_fd_sc_hd__buf_2
 xbufs strobe vss vss vdd vdd stb sky130_fd_sc_hd__buf_2
+xbufw swap vss vss vdd vdd swp sky130_fd_sc_hd__buf_2
 xinvc qb vss vss vdd vdd cmp sky130_fd_sc_hd__inv_1
 
 * WIRE ESTIMATES
@@ -69,4 +70,5 @@ cwb4 b4 vss 10f
 cwb5 b5 vss 10f
 cwrst rst vss 10f
 cwstb stb vss 10f
+cwswp swp vss 10f
 .ends consharm

@@ -14,7 +14,7 @@ import fft  # noqa: E402
 SCRIPT = os.path.join(HERE, "..", "benches", "fft.py")
 
 
-def write_waves(path, ifd, lod, rfd, xd=None, stop=2.4e-6, step=5e-12):
+def write_waves(path, ifd, lod, rfd, xd=None, stop=3.0e-6, step=5e-12):
     time = np.arange(0.0, stop, step)
     xd = xd or rfd
     columns = [time, ifd(time), lod(time), rfd(time), xd(time)]
@@ -130,7 +130,8 @@ def test_unknown_bench_fails(tmp_path):
 def drift_case(folder, hrr, drift):
     # The desired tone's amplitude drifts by drift (a fraction) across window B, as a gain
     # that is still settling does; that spreads it into the bins beside it.
-    ramp = lambda t: 1.0 + drift * np.clip((t - 1.8e-6) / 0.4e-6, 0.0, 1.0)
+    start, length = fft.WINDOWS["chain"]["cal"]
+    ramp = lambda t: 1.0 + drift * np.clip((t - start) / length, 0.0, 1.0)
     plain = tones([(fft.HARMONIC_IF_HZ[n], 0.01 * 10 ** (-hrr[n] / 20)) for n in (3, 5, 7)])
     ifd = lambda t: tones([(5e6, 0.01)])(t) * ramp(t) + plain(t)
     write_waves(os.path.join(folder, "chain.dat"), ifd, tones([(200e6, 0.05)]),
