@@ -9,8 +9,9 @@ module chm_sar #(
     parameter int FINE_BITS      = 4,   // bits searched again with swap high
     // 3 x 0.46 mV of offset, doubled because the two passes see it with
     // opposite signs, is 2.76 mV. The detector moves 0.2145 mV a code at
-    // 100 mVpp at tt (loband on the extracted core, commit 7de47b0), so 2.76 mV
-    // is 12.9 codes and passes 13 or more codes apart are flagged.
+    // 100 mVpp at tt (signoff sim signoff/consharm.toml loband --corner tt,
+    // extracted core, circuits of commit 7de47b0), so 2.76 mV is 12.9 codes and
+    // passes 13 or more codes apart are flagged.
     parameter int MAX_DIFFERENCE = 12
 ) (
     input  logic [2:0]       in,   // {cmp, rst_n, clk}
