@@ -23,6 +23,7 @@ set noaskquit
 * SWAP LOW
 op
 let rail = v(vdd)
+set rail = "$&rail"
 let detector = v(pk) - v(ref)
 let preamp_out = v(xcomp.pon) - v(xcomp.pop)
 set detector = "$&detector"
@@ -37,11 +38,13 @@ echo "detector_mv = $&detector_mv"
 echo "preamp_mv = $&preamp_mv"
 echo "offset_mv = $&offset_mv"
 echo "preamp_gain = $&gain"
+set detector_mv = "$&detector_mv"
+set preamp_mv = "$&preamp_mv"
 
 * SWAP HIGH
 * The step now reaches the preamplifier with its sign turned, so its output offset is
 * referred through the gain with that sign too.
-alter vswap dc = $&rail
+alter vswap dc = $rail
 alter vstep dc = 0
 op
 let swapped_out = v(xcomp.pon) - v(xcomp.pop)
@@ -50,8 +53,8 @@ alter vstep dc = 1m
 op
 let swapped_gain = ($swapped_out - (v(xcomp.pon) - v(xcomp.pop))) / 1m
 let swapped_mv = 1e3 * $swapped_out / swapped_gain
-let comparator_left_mv = (swapped_mv - preamp_mv) / 2
-let offset_cancelled_mv = detector_mv + comparator_left_mv
+let comparator_left_mv = (swapped_mv - ($preamp_mv)) / 2
+let offset_cancelled_mv = ($detector_mv) + comparator_left_mv
 echo "preamp_swapped_mv = $&swapped_mv"
 echo "comparator_left_mv = $&comparator_left_mv"
 echo "offset_cancelled_mv = $&offset_cancelled_mv"

@@ -43,8 +43,42 @@ Larger input pair
    are then decided late. None of these was kept. The offset row cal_offset of the
    crossings configuration (3 sigma at most 0.5 mV) stays missed at 1.37 mV.
 
+Input swap
+   The comparator now exchanges its inputs ahead of the preamplifier when swap is high,
+   through four equal nfet_01v8_lvt switches of 0.5/0.15 um, and the SAR runs a second pass
+   with swap high over the four LSBs below the first pass's upper bits. The final code is
+   the rounded mean of the two passes, so the comparator's offset cancels and the
+   detectors' own remains. The second pass adds 12 clocks (31 in all at 20 MHz).
+
+   We flag the result (cal_sat) when the first pass ends at code 0 or 63, when the second
+   ends at either end of its 16-code window, or when the passes are 13 or more codes apart.
+   The last bound is 3 x 0.46 mV, doubled, over the 0.2145 mV that the detector moves a
+   code at 100 mVpp at tt. With the LO stopped the passes run to opposite ends and the mean
+   alone would look calibrated, so benches/lo_absent.sp plants a comparator offset of
+   either sign and requires both flags.
+
+   ``signoff sim crossings/consharm_crossings.toml offset --corner tt --samples 30 -j 1``
+   (schematic, circuits of commit fbf6d25) gives these offsets at 1 sigma:
+
+   ===========================  ============
+   part                         1 sigma
+   ===========================  ============
+   detectors                    0.172 mV
+   preamplifier                 0.420 mV
+   total, swap low              0.465 mV
+   left after the two passes    0.172 mV
+   ===========================  ============
+
+   The swap switches leave no DC offset (under 0.1 uV), so what remains is the detectors'.
+   Against twice the detector's 4.6 mV answer, 0.172 mV is about 1.9 % of the amplitude at
+   100 mVpp, before the half-code rounding.
+
+Second-pass window
+   The second pass cannot leave the first pass's upper bits. A part whose first-pass code
+   lands within its offset of a multiple of 16 ends the second pass at a window end, so the
+   mean is only partly corrected and cal_sat is raised although the LO is present. The tt
+   corner calibrates at code 13, three codes from such an edge.
+
 Status
-   Open, after three recorded attempts: two reference loads and the larger input pair. A
-   decision taken twice with D1 and D2 swapped at the comparator (offset cancelled over
-   two searches), or a preamplifier with the bandwidth to carry a larger pair, would cut the
-   spread.
+   The spread over 30 samples with the swap is still to be recorded (each calibration run
+   on the extracted core takes about 20 minutes of one thread).
