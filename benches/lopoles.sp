@@ -10,7 +10,7 @@ rsup vsrc vdd 0.1
 .include $ROOT/benches/include/phases.inc
 
 * DEVICE UNDER TEST
-xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn b0 b1 b2 b3 b4 b5 0 0 cmp consharm
+xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn b0 b1 b2 b3 b4 b5 0 0 0 cmp consharm
 rrfp rfp 0 25
 rrfn rfn 0 25
 .include $ROOT/benches/include/ifload.inc
