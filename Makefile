@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ff_hot
 
 .PHONY: all build sar interp gmid layout layout-png logic sim test pytest signoff pending \
         detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift \
-        chain-crossings crossings cal-mismatch datasheet flow clean
+        chain-crossings crossings cal-mismatch compression datasheet flow clean
 
 all: build
 
@@ -115,6 +115,11 @@ cal-mismatch: build
 chain-crossings: build
 	$(SIGNOFF) sim $(CONFIG) chain --corner ff_hot --at vdd=1.71
 	$(SIGNOFF) sim $(CONFIG) chain --corner ss_cold --at vdd=1.89
+
+# COMPRESSION
+# Input P1dB and blocker desensitization at tt, at the code that the SAR lands on there.
+compression: build
+	$(SIGNOFF) sim $(CONFIG) compression --corner tt --out build/compression
 
 # DATASHEET
 # The model's sweeps at the three corners on two workers, then the plots in doc/. The plots

@@ -223,7 +223,9 @@ destroy all
 * QUAD SWEEP
 * Eleven gate offsets at the Chebyshev-Lobatto points of the sweep amplitude (the LO's own
 * unless the run sets one), each with the RF-to-IF transfer and the output noise at the IF.
-* At both ends and at rest, the same at the upper sideband too.
+* At both ends and at rest, the same at the upper sideband too. The quad's source drive at
+* the IF and at each harmonic's tone is printed at every offset, because the quad's source
+* conductance moves with the LO and its share against the source-node capacitance with it.
 if $SWEEP_MVPP > 0
   let amplitude = $SWEEP_MVPP / 2e3
   set amplitude = "$&amplitude"
@@ -231,8 +233,8 @@ end
 echo "sweep $amplitude"
 let upper = $lo_hz + 5e6
 set upper = "$&upper"
-let wide = 2 * $lo_hz + 5e6
-set wide = "$&wide"
+let top = 5e6 + 7 * $lo_hz
+set top = "$&top"
 foreach k 0 1 2 3 4 5 6 7 8 9 10
   let offset = $amplitude * cos(pi * $k / 10)
   if $k = 5
@@ -248,8 +250,15 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10
     echo "ifdrop $&drop"
     destroy all
   end
-  ac lin 3 5meg $wide
+  ac lin 8 5meg $top
   let transfer = (v(ifp) - v(ifn)) / (v(rfp) - v(rfn))
+  let drive = (v(xdut.xp) - v(xdut.xn)) / (v(rfp) - v(rfn))
+  foreach index 0 1 3 5 7
+    let f = frequency[$index]
+    let drive_re = real(drive[$index])
+    let drive_im = imag(drive[$index])
+    echo "drive $k $&f $&drive_re $&drive_im"
+  end
   let transfer_re = real(transfer[0])
   let transfer_im = imag(transfer[0])
   set if_re = "$&transfer_re"

@@ -9,31 +9,48 @@ def rf_response(inputs, n):
     return inputs.sources[inputs.tone_hz(n)] / inputs.sources[inputs.tone_hz(1)]
 
 
-def coefficients(inputs):
-    """a(n,1) of the quad's IF transfer, from the sweep that spans the sweep amplitude."""
+def coefficients(inputs, n=None):
+    """a(n,1) of the quad's IF transfer, from the sweep that spans the sweep amplitude.
+
+    With a harmonic n the transfer is taken for a tone at n fLO + fIF: at each gate offset it
+    is scaled by the quad's source drive at that tone against the drive at the IF.
+    """
     offsets = [inputs.offsets[(k, IF_HZ)] for k in range(POINTS)]
-    transfers = [inputs.transfers[(k, IF_HZ)] for k in range(POINTS)]
+    transfers = np.array([inputs.transfers[(k, IF_HZ)] for k in range(POINTS)])
+    if n is not None:
+        transfers = transfers * np.array([inputs.drives[(k, n)] / inputs.drives[(k, 0)] for k in range(POINTS)])
     return theory.taylor_coefficients(offsets, transfers, inputs.sweep)
 
 
-def rejection(inputs, a, amplitude):
+def tone_coefficients(inputs):
+    return {n: coefficients(inputs, n) for n in HARMONIC_ORDERS}
+
+
+def rejection(inputs, tones, amplitude):
     """Linear HRRn of eq. 14 at an LO amplitude within the sweep, the quad's and the LO's
     terms at their worst phase. The LO's own harmonics are scaled with its fundamental, as
     the attenuator scales them."""
     scale = amplitude / inputs.amplitude
-    return {n: theory.hrr(a, amplitude, n, abs(inputs.lo[n]) * scale, rf_response(inputs, n))
+    return {n: theory.hrr(tones[1], amplitude, n, abs(inputs.lo[n]) * scale, tone=tones[n])
             for n in theory.HARMONICS}
 
 
-def vector_rejection(inputs, a, amplitude):
+def vector_rejection(inputs, tones, amplitude):
     """Linear HRRn with the LO's harmonics at their own phases, for comparison with a
     transient. The transfer is taken through the whole gate waveform, so the LO terms see the
     quad's slope along the cycle rather than at rest."""
     scale = amplitude / inputs.amplitude
     harmonics = {n: inputs.lo[n] * scale for n in HARMONIC_ORDERS}
-    wanted = theory.waveform_conversion(a, harmonics, 1)
-    return {n: abs(wanted / (theory.waveform_conversion(a, harmonics, n) * rf_response(inputs, n)))
-            for n in theory.HARMONICS}
+    wanted = theory.waveform_conversion(tones[1], harmonics, 1)
+    return {n: abs(wanted / theory.waveform_conversion(tones[n], harmonics, n)) for n in theory.HARMONICS}
+
+
+def path_term(inputs, a, tones, amplitude, n):
+    """HRRn that the quad's source drive alone would give through its move with the gate
+    offset, i.e. the part of the nth tone's transfer beyond a scaled by the drive at rest."""
+    rest = POINTS // 2
+    moved = tones[n] - a * inputs.drives[(rest, n)] / inputs.drives[(rest, 0)]
+    return abs(theory.conversion(tones[1], amplitude, 1) / theory.conversion(moved, amplitude, n))
 
 
 def lo_average(values):
@@ -52,8 +69,9 @@ def evaluate(inputs, kelvin):
     # The transfer is taken at the IF with the quad static, so the RF path's gain at the tone
     # is applied relative to its gain at the IF.
     a = coefficients(inputs)
-    hrr = rejection(inputs, a, amplitude)
-    vector = vector_rejection(inputs, a, amplitude)
+    tones = tone_coefficients(inputs)
+    hrr = rejection(inputs, tones, amplitude)
+    vector = vector_rejection(inputs, tones, amplitude)
     quad_hrr3 = theory.hrr(a, amplitude, 3)
 
     # GAIN
@@ -104,6 +122,7 @@ def evaluate(inputs, kelvin):
         "lo_hd5_dbc": theory.db20(abs(inputs.lo[5]) / inputs.amplitude),
         "lo_hd7_dbc": theory.db20(abs(inputs.lo[7]) / inputs.amplitude),
         "quad_hrr3_db": theory.db20(quad_hrr3),
+        "path_hrr3_db": theory.db20(path_term(inputs, a, tones, amplitude, 3)),
         "hrr3_vector_db": theory.db20(vector[3]),
         "hrr5_vector_db": theory.db20(vector[5]),
         "hrr7_vector_db": theory.db20(vector[7]),

@@ -27,6 +27,7 @@ class Inputs:
     offsets: dict = field(default_factory=dict)
     transfers: dict = field(default_factory=dict)
     densities: dict = field(default_factory=dict)
+    drives: dict = field(default_factory=dict)
     if_drop: float = None
 
     @property
@@ -52,7 +53,7 @@ def number(text):
 
 RECORDS = {
     "lo_hz": 2, "target": 2, "fixed": 2, "scan": 3, "code": 2, "lo": 4, "shift": 2, "vgs": 4, "sweep": 2,
-    "path": 6, "point": 7, "ifdrop": 2, "done": 1,
+    "path": 6, "point": 7, "drive": 5, "ifdrop": 2, "done": 1,
 }
 
 
@@ -97,6 +98,8 @@ def parse(text):
                 inputs.offsets[key] = number(words[3])
                 inputs.transfers[key] = complex(number(words[4]), number(words[5]))
                 inputs.densities[key] = number(words[6])
+            elif words[0] == "drive":
+                inputs.drives[(int(words[1]), number(words[2]))] = complex(number(words[3]), number(words[4]))
             elif words[0] == "ifdrop":
                 inputs.if_drop = number(words[1])
             elif words[0] == "done":
@@ -154,6 +157,15 @@ def check(inputs):
             raise InputError(f"RF path missing at {frequency:g} Hz")
         inputs.sources[frequency] = inputs.sources[stored]
         inputs.pins[frequency] = inputs.pins[stored]
+    drives = {}
+    for k in range(POINTS):
+        stored = {frequency: value for (point, frequency), value in inputs.drives.items() if point == k}
+        for n in (0, *HARMONIC_ORDERS):
+            frequency = nearest(stored, inputs.tone_hz(n))
+            if frequency is None:
+                raise InputError(f"quad source drive missing at offset {k}, {inputs.tone_hz(n):g} Hz")
+            drives[(k, n)] = stored[frequency]
+    inputs.drives = drives
     rekeyed = {}
     for (k, frequency), value in list(inputs.offsets.items()):
         for wanted in (IF_HZ, inputs.upper_hz):

@@ -45,13 +45,17 @@ def lo_term(a, lo_harmonic):
     return a[1] / 2 * lo_harmonic
 
 
-def hrr(a, amplitude, n, lo_harmonic=0.0, response=1.0):
+def hrr(a, amplitude, n, lo_harmonic=0.0, response=1.0, tone=None):
     """Eq. 14 with the RF path's response at the nth harmonic relative to the fundamental.
 
-    The quad's own term and the LO term are added in magnitude, which is their worst phase.
+    a holds a(n,1) of the transfer at the wanted tone and tone those at the nth harmonic's
+    tone, which are a scaled by response unless given. The quad's own term and the LO term
+    are added in magnitude, which is their worst phase.
     """
+    if tone is None:
+        tone = np.asarray(a) * response
     wanted = abs(conversion(a, amplitude, 1))
-    unwanted = (abs(conversion(a, amplitude, n)) + abs(lo_term(a, lo_harmonic))) * abs(response)
+    unwanted = abs(conversion(tone, amplitude, n)) + abs(lo_term(tone, lo_harmonic))
     return wanted / unwanted
 
 

@@ -146,6 +146,69 @@ def test_cubic_quad_with_lo_third_harmonic():
         assert abs(vector - expected) < 1e-3 * abs(expected)
 
 
+# SOURCE DRIVE ALONG THE CYCLE
+def drive_case(transfer, drive, amplitude=0.05):
+    # Inputs with the quad's IF transfer and its source drive at each tone given as functions
+    # of the gate offset. The drive at the IF is 1 at every offset.
+    inputs = readout.Inputs(sweep=amplitude)
+    for k, offset in enumerate(lobatto(amplitude)):
+        inputs.offsets[(k, readout.IF_HZ)] = offset
+        inputs.transfers[(k, readout.IF_HZ)] = transfer(offset)
+        inputs.drives[(k, 0)] = 1.0
+        for n in readout.HARMONIC_ORDERS:
+            inputs.drives[(k, n)] = drive(n, offset)
+    return inputs
+
+
+def test_drive_move_gives_a_third_harmonic():
+    # A linear quad, T = g v, whose drive at 3 fLO + fIF is r (1 + m v^2 / A^2): the tone's
+    # transfer is g r (v + m v^3 / A^2), so HRR3 = (g A / 2) / (g r m A / 8) = 4 / (r m).
+    amplitude, gain, ratio, move = 0.05, 3.0, 0.5, 0.04
+    inputs = drive_case(lambda v: gain * v,
+                        lambda n, v: ratio * (1 + move * v ** 2 / amplitude ** 2) if n == 3 else 1.0)
+    a = figures.coefficients(inputs)
+    tones = figures.tone_coefficients(inputs)
+    assert tones[3][1].real == pytest.approx(gain * ratio, rel=1e-6)
+    assert tones[3][3].real == pytest.approx(gain * ratio * move / amplitude ** 2, rel=1e-6)
+    assert figures.rejection(inputs_with_clean_lo(inputs), tones, amplitude)[3] == pytest.approx(4 / (ratio * move), rel=1e-6)
+    assert figures.path_term(inputs, a, tones, amplitude, 3) == pytest.approx(4 / (ratio * move), rel=1e-6)
+    assert db(figures.vector_rejection(inputs_with_clean_lo(inputs), tones, amplitude)[3]) == pytest.approx(46.02, abs=0.01)
+
+
+def inputs_with_clean_lo(inputs):
+    inputs.lo = {1: inputs.sweep, 3: 0.0, 5: 0.0, 7: 0.0}
+    return inputs
+
+
+@pytest.mark.parametrize("move, expected", [(+1.0, 2.0), (-1.0, 0.0)])
+def test_drive_move_adds_to_the_quad_term_with_its_sign(move, expected):
+    # A cubic quad a1 v + a3 v^3 with a drive at 3 fLO + fIF of 1 + c v^2, c = move a3 / a1: the
+    # tone's cubic term doubles for a drive that rises with the offset and vanishes for one
+    # that falls, so the third harmonic's conversion is twice or none of the quad's own.
+    amplitude, a1, a3 = 0.05, 2.0, 30.0
+    inputs = inputs_with_clean_lo(drive_case(lambda v: a1 * v + a3 * v ** 3,
+                                             lambda n, v: 1 + move * a3 / a1 * v ** 2 if n == 3 else 1.0))
+    tones = figures.tone_coefficients(inputs)
+    own = theory.conversion(figures.coefficients(inputs), amplitude, 3)
+    # The drive's v^2 term times a3 v^3 also gives a fifth-order term, which adds to the third
+    # harmonic by d(3,5) (10/16) of its H(5).
+    fifth = 2 ** 4 * theory.weight(3, 5) * (move * a3 ** 2 / a1) * amplitude ** 5 / 2 ** 5
+    assert theory.conversion(tones[3], amplitude, 3) == pytest.approx(expected * own + fifth, rel=1e-6)
+
+
+def test_flat_drive_leaves_eq_14_as_it_was():
+    # A drive that does not move with the offset scales the nth tone's coefficients, so eq. 14
+    # with the tone's coefficients equals eq. 14 with the response at rest.
+    amplitude = 0.05
+    inputs = inputs_with_clean_lo(drive_case(lambda v: 2.0 * v + 30.0 * v ** 3 - 4e3 * v ** 5 + 2e5 * v ** 7,
+                                             lambda n, v: {1: 0.9, 3: 0.6, 5: 0.4, 7: 0.3}[n]))
+    tones = figures.tone_coefficients(inputs)
+    a = figures.coefficients(inputs)
+    for n in theory.HARMONICS:
+        expected = theory.hrr(a, amplitude, n, response=inputs.drives[(0, n)] / 0.9)
+        assert figures.rejection(inputs, tones, amplitude)[n] == pytest.approx(expected, rel=1e-6)
+
+
 # NOISE
 def test_noiseless_mixer_is_0_db():
     source = theory.source_density(1.0)
@@ -175,12 +238,13 @@ def test_recorded_run():
     results = figures.evaluate(inputs, KELVIN)
     assert inputs.code == 13
     assert inputs.lo_hz == 200e6
-    assert results["lo_amp_mvpp"] == pytest.approx(100.39, abs=0.01)
+    assert results["lo_amp_mvpp"] == pytest.approx(100.24, abs=0.01)
     assert results["sweep_mvpp"] == pytest.approx(results["lo_amp_mvpp"], rel=1e-5)
-    assert results["hrr3_db"] == pytest.approx(51.93, abs=0.01)
-    assert results["hrr5_db"] == pytest.approx(71.76, abs=0.01)
-    assert results["hrr7_db"] == pytest.approx(59.57, abs=0.01)
-    assert results["hrr3_vector_db"] == pytest.approx(55.17, abs=0.01)
+    assert results["hrr3_db"] == pytest.approx(51.75, abs=0.01)
+    assert results["hrr5_db"] == pytest.approx(72.07, abs=0.01)
+    assert results["hrr7_db"] == pytest.approx(59.53, abs=0.01)
+    assert results["hrr3_vector_db"] == pytest.approx(61.07, abs=0.01)
+    assert results["path_hrr3_db"] == pytest.approx(51.56, abs=0.01)
     assert results["hrr_min_db"] == min(results["hrr3_db"], results["hrr5_db"], results["hrr7_db"])
     assert results["gain_db"] == pytest.approx(5.80, abs=0.01)
     assert results["if_drop_mv"] == pytest.approx(340.0, abs=0.1)
@@ -214,7 +278,7 @@ def test_command_prints_figures():
 
 
 @pytest.mark.parametrize("damage", ["garbled", "nan", "missing_point", "no_bias", "unfinished", "error", "wrong_code",
-                                    "short_vov0_move"])
+                                    "short_vov0_move", "missing_drive", "garbled_drive"])
 def test_bad_input_fails(tmp_path, damage):
     lines = case_lines()
     if damage == "garbled":
@@ -233,6 +297,11 @@ def test_bad_input_fails(tmp_path, damage):
         lines.insert(12, "Error: no such vector v(xdut.gp)")
     elif damage == "wrong_code":
         lines = [("code 24" if line.startswith("code ") else line) for line in lines]
+    elif damage == "missing_drive":
+        lines = [line for line in lines if not line.startswith("drive 7 6.05E+08")]
+    elif damage == "garbled_drive":
+        lines = [line.replace("drive 2 1.005E+09 ", "drive 2 1.005E+09 -0.2.1 ") if line.startswith("drive 2 1.005E+09")
+                 else line for line in lines]
     elif damage == "short_vov0_move":
         # A 10 mV setting that the secant steps reached only by 2 mV.
         lines = [("shift 10" if line.startswith("shift ") else line) for line in lines]
