@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 
 import fft  # noqa: E402
 
-LEVELS_DBM = (-40.0, -30.0, -26.0, -22.0, -18.0, -14.0)
+LEVELS_DBM = (-40.0, -30.0, -26.0, -22.0, -18.0)
 BLOCKER_DBM = -20.0
 BLOCKED_RUN = len(LEVELS_DBM)
 WINDOW = (0.1e-6, 0.2e-6)

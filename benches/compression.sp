@@ -41,12 +41,12 @@ set wr_vecnames
 * Available power from the 50 ohm source, dBm. Each run is written as compression_N.dat in
 * this order, and benches/compression.py holds the same list. The last run adds a -20 dBm
 * blocker to the first level.
-set levels = ( -40 -30 -26 -22 -18 -14 -40 )
+set levels = ( -40 -30 -26 -22 -18 -40 )
 set run = 0
 foreach level $levels
   let emf = 0.5 * sqrt(0.4 * 10 ^ ($level / 10))
   let blocker = 0
-  if $run = 6
+  if $run = 5
     let blocker = 0.5 * sqrt(0.4 * 10 ^ (-20 / 10))
   end
   let emf_neg = -emf

@@ -15,6 +15,7 @@ WINDOWS = {
     "chain": {"uncal": (0.1e-6, 0.2e-6), "cal": (1.8e-6, 0.4e-6)},
     "hrr50": {"cal": (0.1e-6, 0.4e-6)},
     "iip3": {"cal": (0.1e-6, 0.5e-6)},
+    "hrrheld": {"cal": (0.2e-6, 0.4e-6)},
 }
 HARMONIC_IF_HZ = {3: 10e6, 5: 15e6, 7: 20e6}
 DESIRED_IF_HZ = 5e6

@@ -13,7 +13,7 @@ import compression  # noqa: E402
 
 SCRIPT = os.path.join(HERE, "..", "benches", "compression.py")
 SMALL_SIGNAL_DB = 6.0
-GAINS_DB = (6.0, 5.95, 5.8, 5.28, 4.48, 3.0)
+GAINS_DB = (6.0, 5.95, 5.8, 5.28, 4.48)
 
 
 def write_run(path, wanted_dbm, gain_db, blocker_dbm=None, blocker_gain_db=None, stop=0.31e-6, step=5e-12):
@@ -79,7 +79,7 @@ def test_p1db_interpolation():
 
 
 def test_no_compression_fails(tmp_path):
-    write_case(tmp_path, gains=(6.0, 6.0, 5.9, 5.8, 5.6, 5.3))
+    write_case(tmp_path, gains=(6.0, 6.0, 5.9, 5.8, 5.6))
     code, figures, stderr = run(tmp_path)
     assert code != 0
     assert "p1db_dbm" not in figures
@@ -104,7 +104,7 @@ def test_missing_blocker_fails(tmp_path):
 
 def test_missing_run_fails(tmp_path):
     write_case(tmp_path)
-    os.remove(os.path.join(tmp_path, "compression_6.dat"))
+    os.remove(os.path.join(tmp_path, "compression_5.dat"))
     code, figures, _ = run(tmp_path)
     assert code != 0
     assert not figures

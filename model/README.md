@@ -47,7 +47,7 @@ The run has five steps.
 | LO transient | 30 ns and nine LO periods at that code, the last five kept | A_LO and the LO's own 3rd, 5th and 7th harmonics at gp/gn, with their phases |
 | Vov0 move | operating points, three secant steps on a current taken from xp and xn | the quad's gate-source voltage at rest moved by the setting |
 | RF path | .ac at rest at fIF and n fLO + fIF, n = 1, 3, 5, 7 | the quad source drive v(xp,xn) against the RF pins |
-| Quad sweep | 11 DC gate offsets at A cos(k pi/10), each with .ac and .noise at 5 MHz | RF-to-IF transfer against the gate offset, IF noise |
+| Quad sweep | 11 DC gate offsets at A cos(k pi/10), each with .ac at fIF and n fLO + fIF and .noise at 5 MHz | RF-to-IF transfer and the quad's source drive against the gate offset, IF noise |
 | Upper sideband | .ac and .noise at fLO + fIF at both ends and at rest | the RF side's own noise referred to the pins |
 
 A is the sweep amplitude, A_LO unless the run sets another. The Vov0 move takes current from
@@ -73,10 +73,17 @@ a(0,1) to a(9,1). The quad's own conversion at the nth harmonic is the sum of eq
 of eq. 11 and H(n) of eq. 12, so the terms beyond eq. 13 are kept. The LO's own harmonic adds
 H(LO,n) of eq. 15 as in eq. 14. The two are added in magnitude, their worst phase.
 
-The transfer is taken at the IF with the quad static. The blocker at the nth harmonic and the
-wanted tone reach the quad's sources with the RF path's gain at their own frequencies, so HRRn
-is scaled by the ratio of v(xp,xn) at n fLO + fIF to that at fLO + fIF. This includes the RF
-roll-off (rf_rolloff_db) in HRR7, as the chain's figures do.
+The transfer is taken at the IF with the quad static. The tone at the nth harmonic reaches
+the quad's sources with the RF path's gain at its own frequency, and that gain moves with the
+gate offset. The pair's current divides between the quad's source conductance, which the LO
+moves at 2 fLO, and the capacitance of the source nodes. At fIF the conductance carries all of
+it, while at 3 fLO + fIF the capacitance takes a comparable share (the drive falls about 4 dB
+from fLO + 5 MHz to 3 fLO + 5 MHz), so the share that reaches the quad follows the LO. The
+model therefore scales the transfer at each offset by v(xp,xn) at n fLO + fIF over v(xp,xn) at
+fIF at the same offset, and fits a(n,1) to that product for each harmonic's tone. Eq. 10 to 14
+then run as before with those coefficients, and H(LO,n) of eq. 15 takes the tone's a(1,1).
+This includes the RF roll-off (rf_rolloff_db) in HRR7, as the chain's figures do. The gain
+keeps the drive at rest.
 
 Eq. 14 adds the quad's and the LO's terms at their worst phase, and eq. 15 takes the LO's
 harmonic through a(1,1), the quad's slope at rest. Both are right for a small LO and make
@@ -85,11 +92,12 @@ transfer taken along the gate waveform that the LO transient measured (fundament
 5th and 7th harmonics with their phases). It reduces to the eq. 10 sum for a pure cosine, and
 it gives the LO's harmonic the quad's slope averaged over the cycle. The transient chain has
 definite phases, so the agreement bench compares this figure. The rows hrr_mismatch and the
-datasheet take the eq. 14 bound.
+datasheet take the eq. 14 bound. path_hrr3_db is the part that the drive's move alone gives,
+printed to show its size.
 
-An RF path response taken at every gate offset instead of at rest, which follows the quad's
-source conductance as the LO moves it, was tried. It moved the model's HRR3 0.75 dB further
-from the chain's at 70 MHz and tt, so it was not kept.
+At 70 MHz the drive at 3 fLO hardly moves, and an earlier form that took the drive at every
+offset for the IF transfer alone moved the model 0.75 dB away from the chain there. At 200 MHz
+the drive's move is the largest term of HRR3 at every corner (doc/notes/model-bound.rst).
 
 ## Agreement with the transistors
 
@@ -154,6 +162,7 @@ which is eq. 5 with every density taken from the simulation.
 | vgs_rest_mv, vgs_shift_mv | the quad's gate-source voltage at rest, and its move from the setting |
 | lo_hd3_dbc, lo_hd5_dbc, lo_hd7_dbc | the LO's own harmonics at gp/gn |
 | quad_hrr3_db | HRR3 of the quad alone, without LO harmonics or RF path |
+| path_hrr3_db | HRR3 from the move of the quad's source drive with the gate offset alone |
 | if_drop_mv | DC drop across the IF loads at rest, which follows the quad's current |
 | rf_rolloff_db | quad source drive at 7 fLO + 5 MHz against fLO + 5 MHz |
 | noise_aliasing | n_a of eq. 6 |
