@@ -56,9 +56,17 @@ def write_deck(folder, header, netlist, settings=Settings(), name="model", templ
 def simulate(folder, header, netlist, settings=Settings(), name="model", template=DECK, timeout=300):
     deck = write_deck(folder, header, netlist, settings, name, template)
     log = os.path.join(folder, f"{name}.log")
-    with open(log, "w") as handle:
-        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=handle,
-                                stderr=subprocess.STDOUT, timeout=timeout)
+
+    # ngspice's notes go to stderr while its records are buffered on stdout, so one file for
+    # both can split a record around a note. The notes are appended after the records.
+    with open(log, "w") as records, open(f"{log}.err", "w") as notes:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=records,
+                                stderr=notes, timeout=timeout)
+    with open(f"{log}.err") as handle:
+        notes = handle.read()
+    with open(log, "a") as handle:
+        handle.write(notes)
+    os.remove(f"{log}.err")
     with open(log) as handle:
         text = handle.read()
     if result.returncode != 0:

@@ -316,3 +316,19 @@ def test_missing_file_fails(tmp_path):
     code, values, _ = run_model(tmp_path / "absent.log")
     assert code != 0
     assert not values
+
+
+def test_ngspice_notes_follow_the_records(tmp_path):
+    # A deck whose operating point prints notes on stderr between two records: both records
+    # must come back whole, and the notes after them.
+    from model import bench
+    template = tmp_path / "deck.sp"
+    template.write_text("notes\nv1 a 0 1\nr1 a 0 1\n.control\necho \"ifdrop 0.34\"\nop\n"
+                        "echo \"done\"\n.endc\n.end\n")
+    empty = tmp_path / "empty.spice"
+    empty.write_text("* nothing\n")
+    text = bench.simulate(str(tmp_path), str(empty), str(empty), name="notes", template=str(template))
+    lines = text.splitlines()
+    assert "ifdrop 0.34" in lines
+    assert lines.index("ifdrop 0.34") < lines.index("done")
+    assert not (tmp_path / "notes.log.err").exists()
