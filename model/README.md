@@ -95,9 +95,9 @@ definite phases, so the agreement bench compares this figure. The rows hrr_misma
 datasheet take the eq. 14 bound. path_hrr3_db is the part that the drive's move alone gives,
 printed to show its size.
 
-At 70 MHz the drive at 3 fLO hardly moves, and an earlier form that took the drive at every
-offset for the IF transfer alone moved the model 0.75 dB away from the chain there. At 200 MHz
-the drive's move is the largest term of HRR3 at every corner (doc/notes/model-bound.rst).
+At 70 MHz the drive at 3 fLO hardly moves, and the agreement at ss_cold moved from 2.40 to
+2.56 dB with it. At 200 MHz the drive's move is the term that the eq. 14 bound had missed
+(doc/notes/model-bound.rst).
 
 ## Agreement with the transistors
 
