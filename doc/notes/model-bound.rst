@@ -9,7 +9,7 @@ on the extracted core). At ss_cold the chain was 4.2 dB under the bound.
 
 Candidates ruled out
    - The calibration. benches/hrrheld.sp holds the SAR's code with the chain's four tones and
-     no SAR in the loop. At ss_cold and code 5 it gives HRR3 = HRR3_HELD dB
+     no SAR in the loop. At ss_cold and code 5 it gives HRR3 = 52.23 dB
      (``signoff sim signoff/consharm.toml hrrheld --corner ss_cold --at code=5``, commit
      1825ad7), within 0.2 dB of the chain.
    - The operating point. The model searches the code on an .ac and lands on 4 at ss_cold,
@@ -50,21 +50,25 @@ Results
                       (bound)    figure      alone      alone       (dBc)
    ========  =======  =========  ==========  =========  ==========  =========  ===========
    tt        13       51.75      61.07       52.40      51.56       -56.6      60.1
-   ss_cold   4        SS_BOUND   SS_VECTOR   SS_QUAD    SS_PATH     SS_HD3     52.4
+   ss_cold   4        48.05      49.69       58.52      48.52       -58.5      52.4
    ff_hot    23       53.08      62.79       51.83      54.27       -56.3      63.5
    ========  =======  =========  ==========  =========  ==========  =========  ===========
 
-   The tt run is on commit 342bfb1, ss_cold and ff_hot on 1825ad7. The bound now lies
-   TT_MARGIN, SS_MARGIN and FF_MARGIN dB under the chain. The vector figure, which takes the
+   The tt run is on commit 342bfb1, ss_cold and ff_hot on 1825ad7 (ff_hot with
+   ``--samples 0``). Over the 30 mismatch samples, hrr_mismatch at ss_cold is now 45.7 dB
+   (50.6 dB before, sample 10 now). At tt the lowest of 29 samples is 50.1 dB (sample 10,
+   figures read again from the saved logs with ``python3 -m model``), since sample 26 failed
+   on a split record before the fix in doc/notes/model-log-records.rst. The bound now lies
+   8.4, 4.4 and 10.4 dB under the chain. The vector figure, which takes the
    LO's harmonics at their own phases, moved from 55.1 and 65.5 dB at tt and ss_cold to within
-   TT_VEC, SS_VEC and FF_VEC dB of the chain, so the drive's move was the missing term at
+   1.0, 2.7 and 0.7 dB of the chain, so the drive's move was the missing term at
    every corner and the largest single term of HRR3 at tt and ss_cold.
 
 What is still left out
    The drive is taken quasi-statically, at the tone's own frequency for every offset. The
    node in fact passes the 2 fLO sidebands (fLO + 10 MHz and 5 fLO + 10 MHz) at their own
    frequencies, where the capacitance shunts less. The dynamic commutation through the gate
-   capacitance is not modelled either. Together these leave the vector figure VEC_RANGE dB
+   capacitance is not modelled either. Together these leave the vector figure 0.7 to 2.7 dB
    from the chain, which is the size of what the quasi-static form leaves out. The worst-phase
    sum covers it at every corner.
 
