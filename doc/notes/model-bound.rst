@@ -11,7 +11,8 @@ Candidates ruled out
    - The calibration. benches/hrrheld.sp holds the SAR's code with the chain's four tones and
      no SAR in the loop. At ss_cold and code 5 it gives HRR3 = 52.23 dB
      (``signoff sim signoff/consharm.toml hrrheld --corner ss_cold --at code=5``, commit
-     1825ad7), within 0.2 dB of the chain.
+     1825ad7), within 0.2 dB of the chain. At tt (code 12) and ff_hot (code 22) it gives
+     59.62 and 63.09 dB against the chain's 60.1 and 63.5 dB.
    - The operating point. The model searches the code on an .ac and lands on 4 at ss_cold,
      one code from the SAR's 5. Held at code 5 (``bench.Settings(fixed_code=5)``) it gave
      97.8 mVpp against the transient's 97.8 mVpp, and eq. 14 moved by 0.15 dB.
@@ -71,6 +72,13 @@ What is still left out
    capacitance is not modelled either. Together these leave the vector figure 0.7 to 2.7 dB
    from the chain, which is the size of what the quasi-static form leaves out. The worst-phase
    sum covers it at every corner.
+
+   HRR5 and HRR7 are not bounded. Against the held bench, eq. 14 lies 0.8, 1.6 and 0.3 dB
+   above HRR5 (71.3, 71.1 and 71.5 dB) and 0.0, 0.3 and 0.1 dB above HRR7 (59.5, 63.0 and
+   55.9 dB) at tt, ss_cold and ff_hot. Both are set by the LO's own harmonic, which eq. 15
+   takes through the quad's slope at rest, while the cycle-averaged slope is larger. At
+   100 mVpp HRR3 stays the lowest figure of the model at every corner, so hrr_mismatch is not
+   affected.
 
    At 70 MHz the drive at 3 fLO hardly moves. Row agree at ss_cold, its closest corner, went
    from 2.40 to 2.56 dB (``signoff sim signoff/consharm.toml agree --corner ss_cold``, commit
