@@ -76,7 +76,7 @@ What is still left out
    HRR5 and HRR7 are not bounded. Against the held bench, eq. 14 lies 0.8, 1.6 and 0.3 dB
    above HRR5 (71.3, 71.1 and 71.5 dB) and 0.0, 0.3 and 0.1 dB above HRR7 (59.5, 63.0 and
    55.9 dB) at tt, ss_cold and ff_hot. Both are set by the LO's own harmonic, which eq. 15
-   takes through the quad's slope at rest, while the cycle-averaged slope is larger. At
+   takes through the quad's slope at rest. The cause of this gap was not simulated. At
    100 mVpp HRR3 stays the lowest figure of the model at every corner, so hrr_mismatch is not
    affected.
 
