@@ -80,5 +80,8 @@ Second-pass window
    corner calibrates at code 13, three codes from such an edge.
 
 Status
-   The spread over 30 samples with the swap is still to be recorded (each calibration run
-   on the extracted core takes about 20 minutes of one thread).
+   ``signoff sim crossings/consharm_crossings.toml calmis --corner tt --samples 30 -j 1``
+   (extracted core, commit fbf6d25) was stopped after three samples, because each takes
+   about 20 minutes of one thread. They calibrated at codes 14, 13 and 14 to 96.6, 99.9 and
+   96.9 mVpp, with cal_sat low. Three samples bound no sigma, so the 30-sample spread is
+   still to be recorded.
