@@ -15,10 +15,10 @@ rsup vsrc vdd 0.1
 .include $ROOT/benches/include/ifload.inc
 
 * SAR
-* Reset is released at 0.21 us, both passes end at 1.75 us and the gates are read from 1.8
-* to 1.9 us. The second clock source cancels the first from 1.8 us on.
+* Reset is released at 0.21 us, both passes end at 1.9 us and the gates are read from 1.95
+* to 2.05 us. The second clock source cancels the first from 1.95 us on.
 vclk clkrun 0 pulse(0 {vdd} 0.2u 100p 100p 24.9n 50n)
-vclkstop clkrun clk pulse(0 {vdd} 1.8u 100p 100p 24.9n 50n)
+vclkstop clkrun clk pulse(0 {vdd} 1.95u 100p 100p 24.9n 50n)
 vrst rstn 0 pwl(0 0 0.21u 0 0.2102u {vdd})
 abridge_in [cmp rstn clk] [dcmp drstn dclk] logic_in
 asar [dcmp drstn dclk] [dsat ddone dswap dstrobe ddetrst d5 d4 d3 d2 d1 d0] sar
@@ -30,18 +30,18 @@ abridge_out [dsat ddone dswap dstrobe ddetrst d5 d4 d3 d2 d1 d0] [sat done swap 
 .control
 set noaskquit
 save v(vdd) v(xdut.gp) v(xdut.gn) v(xdut.rp) v(xdut.rn) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(done) v(sat)
-tran 20p 1.9u 0 20p
+tran 20p 2.05u 0 20p
 
 * RESULT OF THE SEARCH
-meas tran bit0 find v(a0) at=1.89u
-meas tran bit1 find v(a1) at=1.89u
-meas tran bit2 find v(a2) at=1.89u
-meas tran bit3 find v(a3) at=1.89u
-meas tran bit4 find v(a4) at=1.89u
-meas tran bit5 find v(a5) at=1.89u
-meas tran done_level find v(done) at=1.89u
-meas tran sat_level find v(sat) at=1.89u
-meas tran rail find v(vdd) at=1.89u
+meas tran bit0 find v(a0) at=2.04u
+meas tran bit1 find v(a1) at=2.04u
+meas tran bit2 find v(a2) at=2.04u
+meas tran bit3 find v(a3) at=2.04u
+meas tran bit4 find v(a4) at=2.04u
+meas tran bit5 find v(a5) at=2.04u
+meas tran done_level find v(done) at=2.04u
+meas tran sat_level find v(sat) at=2.04u
+meas tran rail find v(vdd) at=2.04u
 let half = rail / 2
 let code = (bit0 gt half) + 2*(bit1 gt half) + 4*(bit2 gt half) + 8*(bit3 gt half) + 16*(bit4 gt half) + 32*(bit5 gt half)
 let done_flag = done_level gt half

@@ -14,13 +14,13 @@ rsup vsrc vdd 0.1
 .include $ROOT/benches/include/ifload.inc
 
 * SAR
-* Reset is held through window A (0.1 to 0.3 us) and both passes end at 1.85 us. Window B
-* runs from 2.4 to 2.8 us, because the detectors' held nodes recover from their last reset
-* (1.7 us) for about 0.5 us and move the gate load with them. The clock runs only from 0.3
-* to 1.925 us, because the SAR does nothing in reset or once done, and each clock edge costs
-* co-simulation time. The second source cancels the first from 1.95 us on.
+* Reset is held through window A (0.1 to 0.3 us) and both passes end at 2.0 us. Window B
+* runs from 2.55 to 2.95 us, because the detectors' held nodes recover from their last reset
+* (1.85 us) for about 0.5 us and move the gate load with them. The clock runs only from 0.3
+* to 2.075 us, because the SAR does nothing in reset or once done, and each clock edge costs
+* co-simulation time. The second source cancels the first from 2.1 us on.
 vclk clkrun 0 pulse(0 {vdd} 0.3u 100p 100p 24.9n 50n)
-vclkstop clkrun clk pulse(0 {vdd} 1.95u 100p 100p 24.9n 50n)
+vclkstop clkrun clk pulse(0 {vdd} 2.1u 100p 100p 24.9n 50n)
 vrst rstn 0 pwl(0 0 0.31u 0 0.3102u {vdd})
 abridge_in [cmp rstn clk] [dcmp drstn dclk] logic_in
 asar [dcmp drstn dclk] [dsat ddone dswap dstrobe ddetrst d5 d4 d3 d2 d1 d0] sar
@@ -34,13 +34,13 @@ save v(ifp) v(ifn) v(xdut.gp) v(xdut.gn) v(rfp) v(rfn) v(xdut.xp) v(xdut.xn) v(v
 + v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7)
 + v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 + v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(done) v(sat)
-tran 20p 2.81u 0 20p
+tran 20p 2.96u 0 20p
 
 * POWER IN WINDOW B
 let psupply = -v(vdd) * i(vsup)
 let pphase = (v(ph0)*(v(s0)-v(ph0)) + v(ph1)*(v(s1)-v(ph1)) + v(ph2)*(v(s2)-v(ph2)) + v(ph3)*(v(s3)-v(ph3)) + v(ph4)*(v(s4)-v(ph4)) + v(ph5)*(v(s5)-v(ph5)) + v(ph6)*(v(s6)-v(ph6)) + v(ph7)*(v(s7)-v(ph7))) / 50
-meas tran psupply_avg avg psupply from=2.4u to=2.8u
-meas tran pphase_avg avg pphase from=2.4u to=2.8u
+meas tran psupply_avg avg psupply from=2.55u to=2.95u
+meas tran pphase_avg avg pphase from=2.55u to=2.95u
 let power_mw = (psupply_avg + pphase_avg) * 1e3
 let supply_mw = psupply_avg * 1e3
 let phase_mw = pphase_avg * 1e3
@@ -49,14 +49,14 @@ echo "supply_mw = $&supply_mw"
 echo "phase_mw = $&phase_mw"
 
 * RESULT OF THE SEARCH
-meas tran bit0 find v(a0) at=2.8u
-meas tran bit1 find v(a1) at=2.8u
-meas tran bit2 find v(a2) at=2.8u
-meas tran bit3 find v(a3) at=2.8u
-meas tran bit4 find v(a4) at=2.8u
-meas tran bit5 find v(a5) at=2.8u
-meas tran done_level find v(done) at=2.8u
-meas tran sat_level find v(sat) at=2.8u
+meas tran bit0 find v(a0) at=2.95u
+meas tran bit1 find v(a1) at=2.95u
+meas tran bit2 find v(a2) at=2.95u
+meas tran bit3 find v(a3) at=2.95u
+meas tran bit4 find v(a4) at=2.95u
+meas tran bit5 find v(a5) at=2.95u
+meas tran done_level find v(done) at=2.95u
+meas tran sat_level find v(sat) at=2.95u
 let code = (bit0 gt 0.9) + 2*(bit1 gt 0.9) + 4*(bit2 gt 0.9) + 8*(bit3 gt 0.9) + 16*(bit4 gt 0.9) + 32*(bit5 gt 0.9)
 let done_flag = done_level gt 0.9
 let cal_sat = sat_level gt 0.9

@@ -3,7 +3,7 @@ compression: Consharm with one tone swept in level, then a small tone under a bl
 
 * DEVICE UNDER TEST
 * The detector is held and the comparator is never clocked.
-xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn a0 a1 a2 a3 a4 a5 0 0 cmp consharm
+xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn a0 a1 a2 a3 a4 a5 0 0 0 cmp consharm
 
 * SUPPLY
 vsup vsrc 0 {vdd}

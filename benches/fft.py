@@ -12,7 +12,7 @@ LO_HZ = 200e6
 # Windows (start, length) in seconds; each holds a whole number of periods of
 # every tone, so a rectangular window leaks nothing.
 WINDOWS = {
-    "chain": {"uncal": (0.1e-6, 0.2e-6), "cal": (2.4e-6, 0.4e-6)},
+    "chain": {"uncal": (0.1e-6, 0.2e-6), "cal": (2.55e-6, 0.4e-6)},
     "hrr50": {"cal": (0.1e-6, 0.4e-6)},
     "iip3": {"cal": (0.1e-6, 0.5e-6)},
     "hrrheld": {"cal": (0.2e-6, 0.4e-6)},

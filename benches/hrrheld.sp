@@ -6,7 +6,7 @@ hrrheld: Consharm downconverting the chain's four tones at a held attenuator cod
 
 * DEVICE UNDER TEST
 * The detector is held and the comparator is never clocked.
-xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn b0 b1 b2 b3 b4 b5 0 0 cmp consharm
+xdut vdd 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 rfp rfn ifp ifn b0 b1 b2 b3 b4 b5 0 0 0 cmp consharm
 
 * SUPPLY
 vsup vsrc 0 {vdd}

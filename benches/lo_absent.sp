@@ -36,14 +36,14 @@ rph7 s7 ph7 50
 * nodes are left alone. 0.2 uA into the 77 k load is about 1 mV at the input at tt. The
 * first calibration runs with it positive, the second with it negative.
 .param plant=0.2u
-iplant 0 xdut.xcomp.pon pwl(0 {plant} 2.1u {plant} 2.11u {-plant})
+iplant 0 xdut.xcomp.pon pwl(0 {plant} 2.25u {plant} 2.26u {-plant})
 
 * SAR
-* Two calibrations of 31 clocks each, read at 2.08 and 4.18 us. Reset is released 0.5 us
+* Two calibrations of 34 clocks each, read at 2.23 and 4.48 us. Reset is released 0.5 us
 * after each move to the reset code, because the code step kicks the gates and the held
 * nodes take that long to come back to rest.
 vclk clk 0 pulse(0 {vdd} 0.5u 100p 100p 24.9n 50n)
-vrst rstn 0 pwl(0 0 0.51u 0 0.5102u {vdd} 2.1u {vdd} 2.1002u 0 2.61u 0 2.6102u {vdd})
+vrst rstn 0 pwl(0 0 0.51u 0 0.5102u {vdd} 2.25u {vdd} 2.2502u 0 2.76u 0 2.7602u {vdd})
 abridge_in [cmp rstn clk] [dcmp drstn dclk] logic_in
 asar [dcmp drstn dclk] [dsat ddone dswap dstrobe ddetrst d5 d4 d3 d2 d1 d0] sar
 abridge_out [dsat ddone dswap dstrobe ddetrst d5 d4 d3 d2 d1 d0] [sat done swap strobe detrst a5 a4 a3 a2 a1 a0] logic_out
@@ -55,8 +55,8 @@ abridge_out [dsat ddone dswap dstrobe ddetrst d5 d4 d3 d2 d1 d0] [sat done swap 
 set noaskquit
 save v(vdd) v(xdut.xcomp.pon) v(xdut.xcomp.pop) v(xdut.pk) v(xdut.ref)
 + v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(done) v(sat)
-tran 100p 4.2u 0 1n
-meas tran rail find v(vdd) at=4.19u
+tran 100p 4.5u 0 1n
+meas tran rail find v(vdd) at=4.49u
 let half = rail / 2
 
 * PLANT CONNECTED
@@ -65,8 +65,8 @@ let half = rail / 2
 * the end, and must take the plant's sign each time.
 meas tran pon_first find v(xdut.xcomp.pon) at=0
 meas tran pop_first find v(xdut.xcomp.pop) at=0
-meas tran pon_second find v(xdut.xcomp.pon) at=4.19u
-meas tran pop_second find v(xdut.xcomp.pop) at=4.19u
+meas tran pon_second find v(xdut.xcomp.pon) at=4.49u
+meas tran pop_second find v(xdut.xcomp.pop) at=4.49u
 let plant_first_mv = 1e3 * (pon_first - pop_first)
 let plant_second_mv = 1e3 * (pon_second - pop_second)
 let connected = (plant_first_mv gt 5) * (plant_second_mv lt -5)
@@ -76,10 +76,10 @@ echo "plant_negative_mv = $&plant_second_mv"
 * RESULTS OF BOTH CALIBRATIONS
 foreach run 1 2
   if $run = 1
-    let tread = 2.08e-6
+    let tread = 2.23e-6
     set sign = positive
   else
-    let tread = 4.18e-6
+    let tread = 4.48e-6
     set sign = negative
   end
   meas tran bit0_$sign find v(a0) at=$&tread

@@ -6,7 +6,9 @@
 // the code they leave is kept, with done high, until the next reset.
 module chm_sar #(
     parameter int WIDTH          = 6,   // level code bits
-    parameter int FINE_BITS      = 4,   // bits searched again with swap high
+    // Five bits give the second pass a window of +-16 codes, wider than the
+    // 3-sigma pass difference below, so the difference check acts first.
+    parameter int FINE_BITS      = 5,   // bits searched again with swap high
     // 3 x 0.46 mV of offset, doubled because the two passes see it with
     // opposite signs, is 2.76 mV. The detector moves 0.2145 mV a code at
     // 100 mVpp at tt (signoff sim signoff/consharm.toml loband --corner tt,
@@ -46,7 +48,12 @@ module chm_sar #(
   logic [WIDTH-1:0]      first_code;   // result of the first pass
   logic [WIDTH-1:0]      decided;
   logic [WIDTH-1:0]      next_trial;
-  logic [WIDTH-1:0]      fine_start;
+  logic [WIDTH-1:0]      base;         // lowest code of the second pass's window
+  logic [FINE_BITS-1:0]  fine;         // second pass's place in its window
+  logic [FINE_BITS-1:0]  fine_decided;
+  logic [FINE_BITS-1:0]  fine_next;
+  logic [WIDTH-1:0]      window_base;
+  logic [WIDTH-1:0]      second_code;
   logic [WIDTH:0]        mean;
   logic [WIDTH-1:0]      difference;
   logic                  saturated;
@@ -59,16 +66,32 @@ module chm_sar #(
     if (!(cmp ^ swap)) decided[bit_index] = 1'b0;
     next_trial = decided;
     if (bit_index != '0) next_trial[bit_index - 1'b1] = 1'b1;
+
+    fine_decided = fine;
+    if (!(cmp ^ swap)) fine_decided[bit_index] = 1'b0;
+    fine_next = fine_decided;
+    if (bit_index != '0) fine_next[bit_index - 1'b1] = 1'b1;
   end
 
   // SECOND PASS AND RESULT
-  // The second pass keeps the first pass's upper bits, so both ends of its
-  // window count as saturation as well as the ends of the whole range.
-  assign fine_start = {decided[WIDTH-1:FINE_BITS], 1'b1, {(FINE_BITS - 1){1'b0}}};
-  assign mean = ({1'b0, first_code} + {1'b0, decided} + 1'b1) >> 1;
-  assign difference = (first_code > decided) ? first_code - decided : decided - first_code;
+  // The second pass searches a window of 2^FINE_BITS codes that starts half a
+  // window under the first pass's code, held inside the range. A window whose
+  // upper bits were fixed would end beside any first code near a multiple of
+  // 2^FINE_BITS and flag parts that have an LO.
+  localparam logic [WIDTH-1:0] HALF_WINDOW = 1 << (FINE_BITS - 1);
+  localparam logic [WIDTH-1:0] LAST_BASE   = CODE_MAX - FINE_MAX;
+  always_comb begin
+    if (decided < HALF_WINDOW)                    window_base = '0;
+    else if (decided - HALF_WINDOW > LAST_BASE)   window_base = LAST_BASE;
+    else                                          window_base = decided - HALF_WINDOW;
+  end
+
+  assign second_code = base + WIDTH'(fine_decided);
+  assign mean = ({1'b0, first_code} + {1'b0, second_code} + 1'b1) >> 1;
+  assign difference = (first_code > second_code) ? first_code - second_code
+                                                 : second_code - first_code;
   assign saturated = (first_code == '0) || (first_code == CODE_MAX)
-                  || (decided[FINE_BITS-1:0] == '0) || (decided[FINE_BITS-1:0] == FINE_MAX)
+                  || (fine_decided == '0) || (fine_decided == FINE_MAX)
                   || (difference > MAX_DIFFERENCE);
 
   // SEARCH
@@ -82,6 +105,8 @@ module chm_sar #(
     if (!rst_n) begin
       code       <= RESET_CODE;
       first_code <= RESET_CODE;
+      base       <= '0;
+      fine       <= '0;
       phase      <= START;
       bit_index  <= INDEX_BITS'(WIDTH - 1);
       det_rst    <= 1'b0;
@@ -107,13 +132,20 @@ module chm_sar #(
         STROBE: begin
           strobe <= 1'b0;
           if (bit_index != '0) begin
-            code      <= next_trial;
+            if (swap) begin
+              fine <= fine_next;
+              code <= base + WIDTH'(fine_next);
+            end else begin
+              code <= next_trial;
+            end
             det_rst   <= 1'b1;
             bit_index <= bit_index - 1'b1;
             phase     <= RESET;
           end else if (!swap) begin
             first_code <= decided;
-            code       <= fine_start;
+            base       <= window_base;
+            fine       <= FINE_BITS'(HALF_WINDOW);
+            code       <= window_base + HALF_WINDOW;
             swap       <= 1'b1;
             det_rst    <= 1'b1;
             bit_index  <= INDEX_BITS'(FINE_BITS - 1);

@@ -10,7 +10,7 @@ module chm_sar_check #(
 );
 
   localparam real CLOCK_NS  = 50.0;
-  localparam int  FINE_BITS = 4;
+  localparam int  FINE_BITS = 5;
   localparam int  CODE_MAX  = (1 << WIDTH) - 1;
   localparam int  FINE_MAX  = (1 << FINE_BITS) - 1;
   localparam int  CLOCKS    = 1 + 3 * (WIDTH + FINE_BITS);
@@ -63,12 +63,19 @@ module chm_sar_check #(
   int expected_first, expected_second, expected_code;
   bit expected_sat, expected_range_sat, expected_window_sat, expected_difference_sat;
 
+  int expected_base;
+
   task automatic predict();
     int base;
     expected_first = 0;
     for (int value = 1; value <= CODE_MAX; value++)
       if (balance_mv(value) + offset_mv > 0.0) expected_first++;
-    base = expected_first - (expected_first % (FINE_MAX + 1));
+    // The second pass's window starts half a window under the first code,
+    // held inside the range.
+    base = expected_first - (FINE_MAX + 1) / 2;
+    if (base < 0) base = 0;
+    if (base > CODE_MAX - FINE_MAX) base = CODE_MAX - FINE_MAX;
+    expected_base = base;
     expected_second = base;
     for (int value = base + 1; value <= base + FINE_MAX; value++)
       if (!(-balance_mv(value) + offset_mv > 0.0)) expected_second++;
@@ -154,7 +161,7 @@ module chm_sar_check #(
     check("one strobe a bit in the second pass", second_strobes == FINE_BITS);
     check("one detector reset a bit", resets == WIDTH + FINE_BITS);
     check($sformatf("second pass starts from code %0d", expected_first),
-          first_seen === WIDTH'(expected_first - (expected_first % (FINE_MAX + 1)) + (FINE_MAX + 1) / 2));
+          first_seen === WIDTH'(expected_base + (FINE_MAX + 1) / 2));
     check($sformatf("mean of codes %0d and %0d is %0d", expected_first, expected_second, expected_code),
           code === WIDTH'(expected_code));
     check($sformatf("cal_sat %b expected", expected_sat), cal_sat === expected_sat);

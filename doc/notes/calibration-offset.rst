@@ -46,12 +46,12 @@ Larger input pair
 Input swap
    The comparator now exchanges its inputs ahead of the preamplifier when swap is high,
    through four equal nfet_01v8_lvt switches of 0.5/0.15 um, and the SAR runs a second pass
-   with swap high over the four LSBs below the first pass's upper bits. The final code is
+   with swap high over a 32-code window centred on the first pass's code. The final code is
    the rounded mean of the two passes, so the comparator's offset cancels and the
-   detectors' own remains. The second pass adds 12 clocks (31 in all at 20 MHz).
+   detectors' own remains. The second pass adds 15 clocks (34 in all at 20 MHz).
 
    We flag the result (cal_sat) when the first pass ends at code 0 or 63, when the second
-   ends at either end of its 16-code window, or when the passes are 13 or more codes apart.
+   ends at either end of its window, or when the passes are 13 or more codes apart.
    The last bound is 3 x 0.46 mV, doubled, over the 0.2145 mV that the detector moves a
    code at 100 mVpp at tt. With the LO stopped the passes run to opposite ends and the mean
    alone would look calibrated, so benches/lo_absent.sp plants a comparator offset of
@@ -74,10 +74,12 @@ Input swap
    100 mVpp, before the half-code rounding.
 
 Second-pass window
-   The second pass cannot leave the first pass's upper bits. A part whose first-pass code
-   lands within its offset of a multiple of 16 ends the second pass at a window end, so the
-   mean is only partly corrected and cal_sat is raised although the LO is present. The tt
-   corner calibrates at code 13, three codes from such an edge.
+   The first version searched the four LSBs again under the first pass's upper bits. A
+   part whose first code landed within its offset of a multiple of 16 then ended the second
+   pass at a window end and raised cal_sat with the LO present
+   (doc/notes/second-pass-window.rst). The window now starts 16 codes under the first code,
+   held inside the range, and spans 32 codes, so the pass difference check acts before a
+   window end for offsets up to 3 sigma.
 
 Status
    ``signoff sim crossings/consharm_crossings.toml calmis --corner tt --samples 30 -j 1``
