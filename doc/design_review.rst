@@ -270,3 +270,146 @@ the bleed reference's ratios, the SAR's 19-clock sequence with one clock of rese
 tracking before each strobe, the attenuator's monotonicity and steps at every corner and
 crossing, the reference per volt of supply over the cap corners (about +-3.5 %), and the
 model's algebra (eq. 10, 11 and 13 and the DSB noise factor).
+
+Review of the drawn core, the model and the flow
+------------------------------------------------
+
+The landing that drew the core, built the model and routed the SAR was read against the
+specification and the plan, with chain runs at other LO frequencies, edges and levels.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 31 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 18
+     - The detectors answer a^2/(4 n UT), about 4.6 mV at 100 mVpp, so the 0.46 mV (1 sigma)
+       of detector and comparator offset spread the calibrated level by 7.8 mVpp, with 2 of
+       30 samples outside 85 to 115 mVpp.
+     - serious for yield
+     - The comparator exchanges its inputs when swap is high, and the SAR searches the four
+       LSBs again in a second pass of opposite sense and keeps the rounded mean. What is
+       left is the detectors' own 0.172 mV (1 sigma), about 1.9 % of the level at 100 mVpp
+       (doc/notes/calibration-offset.rst).
+     - ``signoff sim crossings/consharm_crossings.toml offset --samples 30`` (schematic).
+       ``make cal-mismatch`` with the swap is not recorded yet (listed in signoff/pending,
+       cal_mismatch).
+   * - 19
+     - Every corner calibrates only from 52.5 to 237.5 MHz, while the datasheet sweeps 100 to
+       500 MHz. Code 0 reaches 164 mVpp at tt and 119 mVpp at ss_cold, so no 200 mVpp level
+       exists.
+     - serious for the product
+     - Not fixed yet. Band bits that switch the poles need the level control and the gate
+       node reworked first (findings 24, 25 and L1 below).
+     - ``make lopoles``, ``make lobudget``. Listed in signoff/pending (lo_band).
+   * - 20
+     - IIP3 is -12.4 dBm and gain times IIP3 is fixed by the IF drop and A / Vov0, so input
+       P1dB may lie below the -20 dBm blocker level at which the square-law mixer paper
+       measures HRR.
+     - serious for the product
+     - Stated, not traded. Input P1dB is -20.2 dBm, and a -20 dBm blocker at 3 fLO + 10 MHz
+       costs a small tone 0.65 dB (doc/notes/compression.rst). A gain step is a later mode.
+     - ``make compression`` (tt, extracted core, commit bae4034).
+   * - 21
+     - The model's eq. 14 HRR3 (56.6 dB at ss_cold) lay 4.2 dB above the chain's 52.4 dB, so
+       it did not bound the chain.
+     - serious for the model's rows
+     - The pair's drive at the quad's sources moves with the LO at the harmonic's tone, which
+       the static sweep did not see. The model now fits each harmonic's a(n,1) to the
+       transfer times that drive, and its HRR3 lies under the chain at every corner: 51.8,
+       48.1 and 53.1 dB against 60.1, 52.4 and 63.5 dB (doc/notes/model-bound.rst).
+     - Reported rows hrr3_model and hrr3_chain at every corner. ``signoff sim
+       signoff/consharm.toml hrrheld`` (held code, no SAR).
+   * - 22
+     - At a fixed 100 mVpp the quad's conversion scales as A / Vov0, so the gain spans 3.2 to
+       9.2 dB over corners and crossings and the NF estimate is 26.4 dB at ff_hot.
+     - minor
+     - No row fails. The datasheet keeps gain and NF at every corner.
+     - Rows gain and gain_model at every corner, model nf printed at every corner.
+   * - 23
+     - The tap, the detectors, the comparator, the attenuator and the bias are still
+       schematic, with estimated wire loads.
+     - minor for the rows, serious for the product
+     - Not fixed yet. They are drawn after the level control and the filter are settled.
+     - Listed in signoff/pending (drawn_blocks).
+
+Review of the plan for the modes and the quadrature pair
+--------------------------------------------------------
+
+The plan's extension (bands, amplitude modes, offset-cancelled calibration, the I/Q pair,
+every block drawn) was read before any circuit work, by hand arithmetic and one .ac of the
+LO path on the extracted core. L1 and L2 were found later in this work, by the level budget's
+runs and by the SAR's testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 9 31 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 24
+     - The gate node (about 1.4 pF through Cc) sits behind about 2.9 kohm of interpolator,
+       R1 and attenuator arm, a pole that no band bit moves. Code 0 gives 161 mVpp at
+       200 MHz and 29.4 mVpp at 500 MHz at tt.
+     - serious
+     - Not fixed yet. The level budget (doc/notes/lo-level-budget.rst) shows that a lower
+       resistance into the gate node does not close the top band by itself (L1 below).
+     - ``make lopoles`` (poles at 52 and 107 MHz at code 0, 96 and 180 MHz at code 63, tt,
+       extracted core), ``make lobudget``.
+   * - 25
+     - A shunt ahead of a capacitive node lowers the Thevenin voltage and resistance
+       together, so its range collapses where the poles move (13.5 dB at 200 MHz, 4.0 dB at
+       500 MHz), and six binary bits cannot give 15.5 dB in steps of 0.5 dB.
+     - serious
+     - Not fixed yet. The level budget adds that the level control must also lose nothing at
+       its top code, so it belongs in the interpolator rather than behind it.
+     - ``make lopoles`` shows the poles moving with the code at every corner.
+   * - 26
+     - D1 sits on the I gates only and the Q gates carry a MIM copy, so at ff_hot the Q level
+       moves about 11 % and its phase 0.6 degrees against I (IRR about 25 dB).
+     - serious for IRR
+     - Not fixed yet (the Q mixer and its exact D1 copy come with the quadrature pair).
+     - Listed in signoff/pending (quadrature).
+   * - 27
+     - With the LO absent both detectors rest and the comparator sees its offset alone, so the
+       two passes run to opposite ends and their mean would look calibrated.
+     - serious
+     - cal_sat rises when the first pass ends at 0 or 63, when the second ends at an end of
+       its window, or when the passes are more than 12 codes apart (3 sigma of offset).
+     - Rows lo_absent_sat and lo_absent_done at every corner (static phases, a planted
+       offset of either sign). ``make logic``.
+   * - 28
+     - Two full passes and a calibrated UHF chain do not fit CI.
+     - serious
+     - The second pass searches 5 bits (15 clocks), so both passes end at 2.0 us and the
+       chain runs to 2.96 us. The calibrated UHF chain stays a make target, not built yet.
+     - The CI log's elapsed time, @@CITIME@@.
+   * - L1
+     - With the interpolator's 0.98 kohm kept and today's 2.3 pF gate load, no ladder of two
+       or three RC poles gives the 119 mVpp that 100 mVpp with three codes needs at 500 MHz
+       at ss_cold while LO HD7 stays at -47 dBc at 323 MHz at ff_hot. The best gives
+       91.9 mVpp (three poles, schematic).
+     - serious for the product
+     - Not fixed yet. Three poles with D1 at half its area give 121.2 mVpp, so the top band
+       closes only with a level control that loses nothing at its top code, such as
+       interpolator arms in segments driven from the phases by kit gates. A 1.3:1 top band or
+       a 650 ohm interpolator each add 2 to 3 dB.
+     - ``make lobudget`` (kit, schematic, commit de27d21), ``python3 -m model.ladder``,
+       ``make lolevel``.
+   * - L2
+     - The first two-pass SAR searched the four LSBs again under the first pass's upper
+       bits, so a part whose first code lay within its offset of a multiple of 16 ended the
+       second pass at a window edge and raised cal_sat with the LO present.
+     - serious for yield
+     - The second pass searches 32 codes centred on the first code, held inside the range,
+       so the 3-sigma difference check acts before a window end
+       (doc/notes/second-pass-window.rst).
+     - ``make logic`` (both window ends, a window held at a range end, the difference check
+       alone, widths 6 and 7).

@@ -11,6 +11,34 @@ rejects the third, fifth and seventh LO harmonics together (F. Lin, P.-I. Mak, R
 "A Sine-LO Square-Law Harmonic-Rejection Mixer: Theory, Implementation, and Application",
 sections III and IV).
 
+## Modes and LO band
+
+The IP has one calibrated level and one LO band today. The specification's rows are taken
+at 100 mVpp with the LO at 200 MHz.
+
+| Setting | Today | Planned |
+|---|---|---|
+| LO level | 100 mVpp, calibrated by the SAR | 50, 100 and 200 mVpp by amp[1:0], not landed (signoff/pending, amp_modes) |
+| LO band | one band, set by the filter and the attenuator's range | 100 to 500 MHz in bands switched by band[1:0], not built (lo_band) |
+| Q path | MIM copies of the I gate loads | the quadrature pair with its own mixer, not built (quadrature) |
+
+`make loband` (an .ac of the LO path over every code) gives the band in which some code
+lands within 85 to 115 mVpp:
+
+| Corner | Band | From |
+|---|---|---|
+| tt | below 50 to 290 MHz | extracted core |
+| ss_cold | below 50 to 237.5 MHz | extracted core |
+| ff_hot | 52.5 to 360 MHz | extracted core |
+| ss, res and cap low | below 50 to 345 MHz | extracted core |
+| ff, res and cap high | below 50 to 247.5 MHz | extracted core |
+
+The band common to the three corners is about 52.5 to 237.5 MHz. The corner figures come
+from `make loband` on commit 523097f, the passives crossings from `make crossings` on commit
+b103f38. The level budget for 100 to 500 MHz (doc/notes/lo-level-budget.rst) shows that the
+top band needs three poles, D1 at half its area and a level control that loses nothing at
+its top code.
+
 ## Block diagram
 
 ```
@@ -22,8 +50,8 @@ sections III and IV).
     +--> capacitive 1:sqrt2:1 tap --> rp/rn            rfp/rfn --> Cin, Rin to VRF
                                         |       gp/gn
                                         v         v
-                      PEAKDET: D2 on rp/rn, D1 on gp/gn --> COMP --> cmp
- clk, rst_n --> SAR (SystemVerilog, d_cosim) --> att[5:0], det_rst, strobe, done, cal_sat
+                      PEAKDET: D2 on rp/rn, D1 on gp/gn --> COMP (input swap) --> cmp
+ clk, rst_n --> SAR (SystemVerilog, d_cosim) --> att[5:0], det_rst, strobe, swap, done, cal_sat
  BIAS: constant-gm core with start-up --> tail reference, VG (quad replica), VRF
 ```
 
@@ -37,8 +65,8 @@ sections III and IV).
 | chm_mixer | spice/chm_mixer.spice | RF coupling, NMOS pair (690 uA a side), PMOS bleed mirrored from the tail's reference, quad 45/1.5, 3 kohm loads |
 | chm_bias | spice/chm_bias.spice | constant-gm core, start-up, tail reference, VG and VRF replicas |
 | chm_peakdet | spice/chm_peakdet.spice | two identical NMOS-follower max detectors (400 um2 followers) |
-| chm_comp | spice/chm_comp.spice | preamplifier, StrongARM and SR latch |
-| chm_sar | rtl/chm_sar.sv | binary search of the attenuator code, three clocks a bit |
+| chm_comp | spice/chm_comp.spice | input swap, preamplifier, StrongARM and SR latch |
+| chm_sar | rtl/chm_sar.sv | two binary searches of the attenuator code with the comparator's inputs swapped for the second, three clocks a bit |
 | consharm | spice/consharm.spice | analog top, SAR interface through kit buffers and an inverter |
 | model | model/, benches/model.sp | Python model of HRR, gain and DSB NF after section III of the square-law mixer paper |
 
@@ -104,20 +132,8 @@ items is signoff/pending, which CI prints.
 The gate path's two poles sit near 52 and 107 MHz at code 0 and near 96 and 180 MHz at
 code 63 (tt, extracted core, `make lopoles` on commit ce4365b), because the attenuator's
 shunt legs change the resistance that drives pole 2. The reference tap is flat, so one code
-range calibrates only a band of LO frequencies. `make loband` (an .ac of the LO path over
-every code) gives the band in which some code lands within 85 to 115 mVpp:
-
-| Corner | Band | From |
-|---|---|---|
-| tt | below 50 to 290 MHz | extracted core |
-| ss_cold | below 50 to 237.5 MHz | extracted core |
-| ff_hot | 52.5 to 360 MHz | extracted core |
-| ss, res and cap low | below 50 to 345 MHz | extracted core |
-| ff, res and cap high | below 50 to 247.5 MHz | extracted core |
-
-The band common to the three corners is about 52.5 to 237.5 MHz. Its upper edge is code 0,
-which the filter and the Cc divider set. The corner figures come from `make loband` on
-commit 523097f, the passives crossings from `make crossings` on commit b103f38.
+range calibrates only the band given above. Its upper edge is code 0, which the filter
+and the Cc divider set.
 
 At a held code the gate amplitude follows the supply in proportion (0.55 % for 10 mV) and
 moves by at most 3.1 % over -40 to 85 C, at ss (`make lodrift` on commit 523097f, extracted
@@ -125,8 +141,8 @@ core). Calibrated anywhere in
 the specification's range, the amplitude then stays within 85 to 115 mVpp over 1.71 to
 1.89 V and -40 to 85 C, so no new calibration is needed for supply or temperature alone.
 The tightest case is a calibration at ss, 1.89 V, -40 C, with 4 % of supply left. The
-calibration's own mismatch spread (7.8 mVpp at 1 sigma, `make cal-mismatch`) is not in
-these margins, and a part calibrated near either end of its window should be calibrated
+calibration's own mismatch spread (7.8 mVpp at 1 sigma before the input swap, `make
+cal-mismatch`, not yet recorded with it) is not in these margins, and a part calibrated near either end of its window should be calibrated
 again after a supply move of more than about 2 %.
 
 ## Running it
@@ -149,7 +165,10 @@ Longer records are make targets whose results are in doc/review_runs.rst: `make 
 (each block's shortest bench at slow and cold, fast and hot at 1.71 V, and passives against
 transistors), `make cal-mismatch` (30 calibration samples at tt), `make loband`,
 `make atten-corners`, `make chain-crossings`, `make lohd`, `make detref`, `make detkick`,
-`make mixnoise` and `make startup-corners`. `make datasheet` runs the model's sweeps of LO
+`make mixnoise` and `make startup-corners`. `make compression` gives input P1dB and the
+gain drop under a blocker (doc/notes/compression.rst). `make lobudget`, `make lopoles` and
+`make lolevel` make the LO level budget's records (doc/notes/lo-level-budget.rst).
+`make datasheet` runs the model's sweeps of LO
 frequency and amplitude at the three corners and writes the datasheet's plots into doc/
 (it needs matplotlib, `pip install matplotlib==3.10.8`). `make flow` runs the SAR alone
 through the kit's stock OpenROAD flow.
@@ -166,22 +185,30 @@ which holds each figure not yet met and each part not built yet, with its reason
 
 The SAR is placed and routed alone by the kit's stock OpenROAD flow on sky130hd (flow/run.sh
 with flow/config.mk and flow/constraint.sdc) at 20 MHz, with the slow and fast Liberty
-corners and a 5 % derate. It takes 134 cells (without fill and tap cells) in a
-2,410 um2 core of a 3,600 um2 die. The bench `flow` times the routed block in one
+corners and a 5 % derate. It takes 359 cells (without fill and tap cells) in a
+4,692 um2 core of a 6,400 um2 die (`make flow` on commit ca9a27d). The bench `flow` times the routed block in one
 OpenROAD session a corner, with that corner's Liberty alone and parasitics from the flow's
 extraction rules, and adds the router's DRC count to check_antennas' count.
 
 
 | Port | Direction | Meaning |
 |---|---|---|
-| clk | in | 20 MHz; each bit takes three clocks (code set with the detector in reset, track, strobe), and a search 19 clocks |
-| rst_n | in | asynchronous, active low; sets code 32 and starts a new search when released |
-| cmp | in | comparator output; high when the LO at the gates is above the reference |
+| clk | in | 20 MHz; each bit takes three clocks (code set with the detector in reset, track, strobe), and both passes 34 clocks |
+| rst_n | in | asynchronous, active low; sets code 32 and starts a new calibration when released |
+| cmp | in | comparator output; high when the LO at the gates is above the reference (with swap low) |
 | code[5:0] | out | attenuator code (att0 to att5 of consharm); a larger code attenuates more |
 | det_rst | out | detector reset, high for one clock after each code change |
 | strobe | out | comparator clock, high for one clock before each decision |
-| done | out | high once bit 0 is decided; the code is then held until the next reset |
-| cal_sat | out | with done, the result is 0 or 63 (LO too weak, absent or too strong) |
+| swap | out | high through the second pass; exchanges the comparator's inputs ahead of its preamplifier |
+| done | out | high once both passes end; the mean code is then held until the next reset |
+| cal_sat | out | with done: the first pass ended at 0 or 63, the second at an end of its window, or the passes are more than 12 codes apart (LO absent, too weak or too strong, or an offset beyond 3 sigma) |
+
+The first pass is a binary search of all six bits from code 32. The second pass, with swap
+high, searches five bits over a 32-code window that starts 16 codes under the first code
+and is held inside the range, reading cmp with the opposite sense. The result is the rounded
+mean of the two codes, so the comparator's offset cancels and the detectors' own 0.172 mV
+(1 sigma) remains. In the chain both passes end at 2.0 us. The code width and the second
+pass's bits are parameters of rtl/chm_sar.sv.
 
 rst_n must be held low until 10 us after the supply ramp and until the LO phases are running.
 The bias and the AC-coupled gate and tap nodes settle in that time, and a search started
