@@ -50,6 +50,7 @@ Analog top (consharm, spice/consharm.spice):
 | att0 to att5 | input | attenuator code from the SAR; a larger code attenuates more |
 | det_rst | input | detector reset from the SAR |
 | strobe | input | comparator clock from the SAR |
+| swap | input | exchanges the comparator's inputs, from the SAR (high through the second pass) |
 | cmp | output | comparator decision; high when the LO at the gates is above the reference |
 
 Calibration logic (chm_sar, rtl/chm_sar.sv):
@@ -62,6 +63,7 @@ Calibration logic (chm_sar, rtl/chm_sar.sv):
 | code[5:0] | out | attenuator code, to att0 to att5 |
 | det_rst | out | detector reset, high for one clock after each code change |
 | strobe | out | comparator clock, high for one clock before each decision |
+| swap | out | high through the second pass, while the comparator's inputs are exchanged |
 | done | out | high once bit 0 is decided; the code is then held until the next reset |
 | cal_sat | out | with done, the result is 0 or 63 (LO too weak, absent or too strong) |
 
@@ -126,9 +128,14 @@ Moving the quad's Vov0 by 10 mV either way moves the model's HRR3 there by at mo
 The SAR searches the attenuator code from code 32, one bit at a time and most significant
 first, in three clocks a bit: the trial code is set with the detector in reset, the detectors
 track for one clock, and the comparator is strobed. A high cmp (LO above the reference) keeps
-the trial bit. The search takes 19 clocks, or 0.95 us at 20 MHz, and ends with done high.
-cal_sat is raised with done when the result is code 0 or 63, which is what an absent, weak or
-over-strong LO gives.
+the trial bit. A second pass then raises swap, which exchanges the comparator's inputs ahead
+of its preamplifier, and searches five bits over a 32-code window centred on the first code.
+The result is the rounded mean of the two codes, so the comparator's offset cancels. Both
+passes take 34 clocks, or 1.7 us at 20 MHz, and end with done high. cal_sat is raised with
+done when the first pass ends at code 0 or 63, when the second ends at an end of its window,
+or when the passes are more than 12 codes apart, which is what an absent, weak or over-strong
+LO, or an offset beyond 3 sigma, gives. The rows lo_absent_sat and lo_absent_done check
+this at every corner with static phases and a planted offset of either sign.
 
 - rst_n must be held low until 10 us after the supply ramp and until the LO phases are
   running. The bias and the AC-coupled gate and tap nodes settle in that time. A search
@@ -141,12 +148,15 @@ over-strong LO gives.
 - Every corner and crossing calibrates between codes 4 and 23 of 63 at 200 MHz, so the
   code range sits towards its low end, with the least margin at ss_cold and with ff
   transistors and high passives.
-- Over 30 fixed-seed mismatch samples at tt (`make cal-mismatch`, schematic) the calibrated
-  amplitude has a mean of 104.1 mVpp and a sigma of 7.8 mVpp, and 2 of 30 samples leave the
-  85 to 115 mVpp window. This is listed under known limitations.
+- Before the input swap, 30 fixed-seed mismatch samples at tt (`make cal-mismatch`,
+  schematic) gave a mean of 104.1 mVpp and a sigma of 7.8 mVpp, with 2 of 30 samples
+  outside the 85 to 115 mVpp window. The swap leaves the detectors' own 0.172 mV at 1 sigma
+  (offset bench, 30 samples, schematic), against 0.465 mV before, which predicts about
+  1.9 mVpp. That is an estimate: the 30 calibrations with the swap are not recorded yet.
 
-The SAR, routed alone by the kit's stock OpenROAD flow on sky130hd (`make flow`), has
-134 cells (no fill or tap cells counted) in a 2,410 um2 core of a 3,600 um2 die. Its worst
+The SAR, routed alone by the kit's stock OpenROAD flow on sky130hd (`make flow` on commit
+ca9a27d), has 359 cells (no fill or tap cells counted) in a 4,692 um2 core of a 6,400 um2
+die. Its worst
 slack is hold in both corners, because the 50 ns clock leaves setup more than 35 ns.
 
 ## LO band
@@ -226,12 +236,12 @@ bound, with the quad's and the LO's terms at their worst phase.
 
 Each item but the last is also a row of signoff/pending, which CI prints.
 
-- Calibration under mismatch. Over 30 samples at tt the calibrated amplitude has a sigma of
-  7.8 mVpp, and 2 of 30 samples leave 85 to 115 mVpp (84.3 and 128.6 mVpp). The detector
-  and comparator offset is 0.46 mV at 1 sigma, mostly the preamplifier's input pair, against
-  the 0.5 mV at 3 sigma that the design needs. A larger pair cut it to 0.24 mV but slowed the
-  comparator past its bench, so the remedy is an offset-cancelled comparator (inputs swapped
-  over two searches).
+- Calibration under mismatch. The comparator's offset is now cancelled by the second pass,
+  but the spread over 30 samples with it is not recorded, because 30 calibrations on the
+  extracted core take about 10 hours of one thread. Three samples gave 96.6, 99.9 and
+  96.9 mVpp.
+- LO band and modes. One band of about 52.5 to 237.5 MHz at every corner, and one level of
+  100 mVpp. The level budget for 100 to 500 MHz is in doc/notes/lo-level-budget.rst.
 - LO filter. The attenuator's output resistance is not small against R2, so pole 2 moves
   with the code and LO HD7 at the gates rises to -46.0 dBc at code 63 at ff_hot and
   -45.7 dBc with ss transistors and low passives, within the design's -45 dBc but with
@@ -240,6 +250,11 @@ Each item but the last is also a row of signoff/pending, which CI prints.
   spare, but is 0.6 dB over the design's 23 dB budget. It is 26.4 dB at ff_hot.
 - Linearity. IIP3 is -12.4 dBm at tt, against the specification's stretch goal of 0 dBm.
   The wide pair that the noise figure needs drives the quad's source nodes hard. A
-  degenerated pair raised IIP3 by at most 3 dB and took the NF past 26 dB.
+  degenerated pair raised IIP3 by at most 3 dB and took the NF past 26 dB. Input P1dB is
+  -20.2 dBm, and a -20 dBm blocker at 3 fLO + 10 MHz lowers the gain of a small tone by
+  0.65 dB (`make compression` on commit bae4034, tt, extracted core). The quad's distortion
+  depends on the RF current against its own 110 uA a side, so gain plus IIP3 in dB is fixed
+  by the IF drop (RL I_quad) and A / Vov0: 5.8 - 12.4 = -6.6 dB at tt. Lowering the pair's gm
+  buys IIP3 only with gain (doc/notes/compression.rst).
 - The attenuators, the Q path, the reference taps, the bias and the calibration blocks are
   not drawn yet, and are simulated from their schematics with estimated wire loads.
