@@ -64,8 +64,8 @@ Calibration logic (chm_sar, rtl/chm_sar.sv):
 | det_rst | out | detector reset, high for one clock after each code change |
 | strobe | out | comparator clock, high for one clock before each decision |
 | swap | out | high through the second pass, while the comparator's inputs are exchanged |
-| done | out | high once bit 0 is decided; the code is then held until the next reset |
-| cal_sat | out | with done, the result is 0 or 63 (LO too weak, absent or too strong) |
+| done | out | high once both passes end; the mean code is then held until the next reset |
+| cal_sat | out | with done: a pass ended at an end of its range or window, or the passes are more than 12 codes apart |
 
 ## Operating conditions
 
