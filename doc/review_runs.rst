@@ -229,3 +229,46 @@ crossing, and every figure meets the plan. Before the core was drawn the schemat
 gave -44.99 dBc at code 63 with ss transistors and low passives, and the gate high-pass was
 7.9 MHz with ff transistors and high passives before Rb was shortened (commit beb9c16).
 The code at ff transistors with high passives, 4 of 63, is the closest to either end.
+
+Offset left after the input swap (findings 18 and 27)
+-----------------------------------------------------
+
+``signoff sim crossings/consharm_crossings.toml offset --corner tt --samples 30 -j 1``
+(schematic, circuits of commit fbf6d25), 1 sigma:
+
+===========================  ============
+part                         1 sigma
+===========================  ============
+detectors                    0.172 mV
+preamplifier                 0.420 mV
+total, swap low              0.465 mV
+left after the two passes    0.172 mV
+===========================  ============
+
+``signoff sim signoff/consharm.toml lo_absent --corner C`` raised cal_sat and done with a
+planted offset of either sign at tt, ss_cold and ff_hot (commit 777d519) and at tt again
+after the second pass was widened to 32 codes (commit ca9a27d, codes 16 and 48). The
+30-sample calibration spread with the swap is not recorded (signoff/pending, cal_mismatch).
+
+Compression (finding 20)
+------------------------
+
+``make compression`` on commit bae4034, tt, extracted core: input P1dB -20.2 dBm, small-signal
+gain 5.99 dB, 0.65 dB of desensitization by a -20 dBm blocker at 610 MHz
+(doc/notes/compression.rst).
+
+Model bound (finding 21)
+------------------------
+
+``signoff sim signoff/consharm.toml model --corner C`` (tt on commit 342bfb1, ss_cold and
+ff_hot on 1825ad7) gives the model's eq. 14 HRR3 at 51.75, 48.05 and 53.08 dB, under the
+chain's 60.1, 52.4 and 63.5 dB. ``signoff sim signoff/consharm.toml hrrheld --corner C`` at
+the SAR's code reproduces the chain without the SAR (59.62, 52.23 and 63.09 dB, commit
+1825ad7). The cause and the change are in doc/notes/model-bound.rst.
+
+LO level budget (findings 19, 24, 25 and L1)
+--------------------------------------------
+
+``make lopoles`` (commit ce4365b, extracted core), ``make lobudget`` (commit de27d21,
+schematic) and ``make lolevel`` (commit 65b5027, schematic, tt) are recorded in
+doc/notes/lo-level-budget.rst.
