@@ -111,6 +111,14 @@ worst corner is given, over tt, ss_cold and ff_hot unless the row names one.
 | hrr3_50mvpp (stretch) | at least 40 dB | at least 60.6 dB at 45.5 mVpp (code 50), a bound | extracted core | tt | met |
 | lo_hd of consharm_core: worst LO HD3, HD5, HD7 at codes 0, 32, 63 | at most -45 dBc | -45.9 dBc | extracted core | ff_hot, code 63 | met |
 
+The table's chain figures were taken before the comparator's input swap. With the two-pass
+calibration, `signoff sim signoff/consharm.toml chain --corner tt --at vdd=1.8` on commit
+777d519 (extracted core, second pass over four bits) gave lo_amp 100.1 mVpp at code 13,
+HRR3, HRR5 and HRR7 of 60.9, 71.6 and 58.4 dB (none floor-bound), gain 5.50 dB and power
+5.42 mW. The rows lo_absent_sat and lo_absent_done (static phases, a planted comparator
+offset of either sign) were met at tt, ss_cold and ff_hot on that commit. The reported rows
+hrr3_model and hrr3_chain print the model's eq. 14 HRR3 beside the chain's at every corner.
+
 The chain prints the highest non-tone IF bin below 25 MHz as floor_db (-75.8 to -81.2 dBc
 over the corners) and flags every HRR figure within 6 dB of it as a bound. No calibrated
 hrr_min figure is a bound. hrr50's HRR3 of 60.6 dB lies within 6 dB of its -62.6 dBc floor,
