@@ -167,7 +167,7 @@ make test    # what CI runs: builds the SAR, runs pytest, then signoff run, then
 signoff/consharm_core.toml. The whole of `.ci/run` took 19.9 minutes on an 8-core machine
 on commit b103f38, when the five chain transients took 7 to 8 minutes of one thread each.
 The two-pass calibration runs the chain to 2.96 us, and one tt chain took 34 minutes of one
-thread on a loaded machine (commit 777d519), so the chain carries a 60-minute limit and the
+thread on a loaded machine (commit 777d519), so the chain carries a 90-minute limit and the
 chains now set CI's time past the 30 minutes it aims at.
 
 Longer records are make targets whose results are in doc/review_runs.rst: `make crossings`
