@@ -390,7 +390,8 @@ runs and by the SAR's testbench.
      - serious
      - The second pass searches 5 bits (15 clocks), so both passes end at 2.0 us and the
        chain runs to 2.96 us. The calibrated UHF chain stays a make target, not built yet.
-     - The CI log's elapsed time, @@CITIME@@.
+     - The CI log's elapsed time. The chain carries a 90-minute time-out, since under
+       CI's full load it ran about 40 minutes at each corner (ca9a27d).
    * - L1
      - With the interpolator's 0.98 kohm kept and today's 2.3 pF gate load, no ladder of two
        or three RC poles gives the 119 mVpp that 100 mVpp with three codes needs at 500 MHz
