@@ -110,7 +110,7 @@ crossings: build
 	@cat build/crossings/results.txt
 
 cal-mismatch: build
-	$(SIGNOFF) sim $(CROSS_CONFIG) calmis --corner tt --samples 30 -j 2 --out build/cal-mismatch
+	$(SIGNOFF) sim $(CROSS_CONFIG) calmis --corner tt --samples 30 -j 3 --out build/cal-mismatch
 
 chain-crossings: build
 	$(SIGNOFF) sim $(CONFIG) chain --corner ff_hot --at vdd=1.71
