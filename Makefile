@@ -52,9 +52,14 @@ test: build pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The core's own run is short and starts beside the whole IP's, and its log follows.
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run signoff/consharm_core.toml
+	@mkdir -p build
+	@$(SIGNOFF) run signoff/consharm_core.toml > build/signoff_core.log 2>&1 & core=$$!; \
+	  $(SIGNOFF) run $(CONFIG); whole=$$?; \
+	  wait $$core; own=$$?; \
+	  cat build/signoff_core.log; \
+	  test $$whole -eq 0 && test $$own -eq 0
 
 pending:
 	@echo "signoff/pending:"
