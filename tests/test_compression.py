@@ -1,6 +1,5 @@
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -10,6 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 import compression  # noqa: E402
+from records import garble_line, run_script  # noqa: E402
 
 SCRIPT = os.path.join(HERE, "..", "benches", "compression.py")
 SMALL_SIGNAL_DB = 6.0
@@ -39,13 +39,7 @@ def write_case(folder, gains=GAINS_DB, blocked_gain=5.0, blocker_gain=-34.0, lev
 
 
 def run(folder):
-    result = subprocess.run([sys.executable, SCRIPT], env={**os.environ, "SIGNOFF_DIR": str(folder)},
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_script(SCRIPT, [], folder)
 
 
 def test_emf_of_minus_20_dbm():
@@ -112,12 +106,7 @@ def test_missing_run_fails(tmp_path):
 
 def test_garbled_run_fails(tmp_path):
     write_case(tmp_path)
-    path = os.path.join(tmp_path, "compression_2.dat")
-    with open(path) as handle:
-        lines = handle.readlines()
-    lines[40] = lines[40].replace("e", "x", 1)
-    with open(path, "w") as handle:
-        handle.writelines(lines)
+    garble_line(os.path.join(tmp_path, "compression_2.dat"), 40)
     code, figures, _ = run(tmp_path)
     assert code != 0
     assert not figures

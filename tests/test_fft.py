@@ -1,6 +1,5 @@
 import math
 import os
-import subprocess
 import sys
 
 import numpy as np
@@ -10,6 +9,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 sys.path.insert(0, os.path.join(HERE, "..", "benches"))
 
 import fft  # noqa: E402
+from records import garble_line, run_script  # noqa: E402
 
 SCRIPT = os.path.join(HERE, "..", "benches", "fft.py")
 
@@ -28,13 +28,7 @@ def tones(pairs):
 
 
 def run(folder, bench="chain"):
-    result = subprocess.run([sys.executable, SCRIPT, bench], env={**os.environ, "SIGNOFF_DIR": str(folder)},
-                            capture_output=True, text=True)
-    figures = {}
-    for line in result.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return result.returncode, figures, result.stderr
+    return run_script(SCRIPT, [bench], folder)
 
 
 def chain_case(folder, hrr, lo_peak=0.05, desired=0.01, rf=0.02, rolloff=0.5):
@@ -94,12 +88,7 @@ def test_missing_file_fails(tmp_path):
 
 def test_garbled_line_fails(tmp_path):
     chain_case(tmp_path, {3: 40.0, 5: 40.0, 7: 40.0})
-    path = os.path.join(tmp_path, "chain.dat")
-    with open(path) as handle:
-        lines = handle.readlines()
-    lines[1000] = lines[1000].replace("e", "x", 1)
-    with open(path, "w") as handle:
-        handle.writelines(lines)
+    garble_line(os.path.join(tmp_path, "chain.dat"), 1000)
     code, figures, _ = run(tmp_path)
     assert code != 0 and not figures
 
