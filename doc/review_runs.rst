@@ -272,3 +272,23 @@ LO level budget (findings 19, 24, 25 and L1)
 ``make lopoles`` (commit ce4365b, extracted core), ``make lobudget`` (commit de27d21,
 schematic) and ``make lolevel`` (commit 65b5027, schematic, tt) are recorded in
 doc/notes/lo-level-budget.rst.
+
+Supply crossings (finding 1)
+----------------------------
+
+The two crossing rows read the calibrated level from ``calamp``, the chain's deck and timing
+with the RF port terminated and no tones, at a 50 ps step, read over window B. At tt it
+landed on the chain's code and level, so the crossing rows no longer need two whole chains
+in CI. ``signoff sim signoff/consharm.toml calamp --corner C --at vdd=V`` on commit 4b54ceb
+(extracted core, schematic for the other blocks):
+
+=================  ====  ==========  ==================  =============================
+Corner             Code  lo_amp      Chain at the same   Run time, one thread, loaded
+=================  ====  ==========  ==================  =============================
+tt, 1.80 V         13    99.98 mVpp  13, 100.13 mVpp     636 s (chain 918 s)
+ff_hot, 1.71 V     21    95.36 mVpp  not run             610 s
+ss_cold, 1.89 V    5     107.67 mVpp not run             673 s
+=================  ====  ==========  ==================  =============================
+
+The calibration-only bench ``calmis`` was moved from a 20 ps to a 50 ps step on commit
+3926dfe. At tt both gave code 13 and 99.55 mVpp, in 683 and 502 s.
