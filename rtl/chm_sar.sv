@@ -46,12 +46,10 @@ module chm_sar #(
   phase_t                phase;
   logic [INDEX_BITS-1:0] bit_index;
   logic [WIDTH-1:0]      first_code;   // result of the first pass
+  logic [WIDTH-1:0]      base;         // lowest code of the pass's window, 0 in the first
+  logic [WIDTH-1:0]      trial;        // place in the window, so code is base + trial
   logic [WIDTH-1:0]      decided;
   logic [WIDTH-1:0]      next_trial;
-  logic [WIDTH-1:0]      base;         // lowest code of the second pass's window
-  logic [FINE_BITS-1:0]  fine;         // second pass's place in its window
-  logic [FINE_BITS-1:0]  fine_decided;
-  logic [FINE_BITS-1:0]  fine_next;
   logic [WIDTH-1:0]      window_base;
   logic [WIDTH-1:0]      second_code;
   logic [WIDTH:0]        mean;
@@ -61,16 +59,13 @@ module chm_sar #(
   // DECISION
   // With swap high the comparator's inputs are exchanged, so a low cmp then
   // means the LO is above the reference.
+  // Both passes decide on trial, the first over the whole range and the second
+  // over its window.
   always_comb begin
-    decided = code;
+    decided = trial;
     if (!(cmp ^ swap)) decided[bit_index] = 1'b0;
     next_trial = decided;
     if (bit_index != '0) next_trial[bit_index - 1'b1] = 1'b1;
-
-    fine_decided = fine;
-    if (!(cmp ^ swap)) fine_decided[bit_index] = 1'b0;
-    fine_next = fine_decided;
-    if (bit_index != '0) fine_next[bit_index - 1'b1] = 1'b1;
   end
 
   // SECOND PASS AND RESULT
@@ -86,12 +81,12 @@ module chm_sar #(
     else                                          window_base = decided - HALF_WINDOW;
   end
 
-  assign second_code = base + WIDTH'(fine_decided);
+  assign second_code = base + decided;
   assign mean = ({1'b0, first_code} + {1'b0, second_code} + 1'b1) >> 1;
   assign difference = (first_code > second_code) ? first_code - second_code
                                                  : second_code - first_code;
   assign saturated = (first_code == '0) || (first_code == CODE_MAX)
-                  || (fine_decided == '0) || (fine_decided == FINE_MAX)
+                  || (decided == '0) || (decided == WIDTH'(FINE_MAX))
                   || (difference > MAX_DIFFERENCE);
 
   // SEARCH
@@ -106,7 +101,7 @@ module chm_sar #(
       code       <= RESET_CODE;
       first_code <= RESET_CODE;
       base       <= '0;
-      fine       <= '0;
+      trial      <= RESET_CODE;
       phase      <= START;
       bit_index  <= INDEX_BITS'(WIDTH - 1);
       det_rst    <= 1'b0;
@@ -117,7 +112,8 @@ module chm_sar #(
     end else if (!done) begin
       case (phase)
         START: begin
-          code[bit_index] <= 1'b1;
+          code[bit_index]  <= 1'b1;
+          trial[bit_index] <= 1'b1;
           det_rst         <= 1'b1;
           phase           <= RESET;
         end
@@ -132,19 +128,15 @@ module chm_sar #(
         STROBE: begin
           strobe <= 1'b0;
           if (bit_index != '0) begin
-            if (swap) begin
-              fine <= fine_next;
-              code <= base + WIDTH'(fine_next);
-            end else begin
-              code <= next_trial;
-            end
+            trial <= next_trial;
+            code  <= base + next_trial;
             det_rst   <= 1'b1;
             bit_index <= bit_index - 1'b1;
             phase     <= RESET;
           end else if (!swap) begin
             first_code <= decided;
             base       <= window_base;
-            fine       <= FINE_BITS'(HALF_WINDOW);
+            trial      <= HALF_WINDOW;
             code       <= window_base + HALF_WINDOW;
             swap       <= 1'b1;
             det_rst    <= 1'b1;
