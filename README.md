@@ -194,8 +194,8 @@ which holds each figure not yet met and each part not built yet, with its reason
 
 The SAR is placed and routed alone by the kit's stock OpenROAD flow on sky130hd (flow/run.sh
 with flow/config.mk and flow/constraint.sdc) at 20 MHz, with the slow and fast Liberty
-corners and a 5 % derate. It takes 359 cells (without fill and tap cells) in a
-4,692 um2 core of a 6,400 um2 die (`make flow` on commit ca9a27d). The bench `flow` times the routed block in one
+corners and a 5 % derate. It takes 372 cells (without fill and tap cells) in a
+4,692 um2 core of a 6,400 um2 die (`make flow` on commit 5e22a8e). The bench `flow` times the routed block in one
 OpenROAD session a corner, with that corner's Liberty alone and parasitics from the flow's
 extraction rules, and adds the router's DRC count to check_antennas' count.
 

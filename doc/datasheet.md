@@ -155,7 +155,7 @@ this at every corner with static phases and a planted offset of either sign.
   1.9 mVpp. That is an estimate: the 30 calibrations with the swap are not recorded yet.
 
 The SAR, routed alone by the kit's stock OpenROAD flow on sky130hd (`make flow` on commit
-ca9a27d), has 359 cells (no fill or tap cells counted) in a 4,692 um2 core of a 6,400 um2
+5e22a8e), has 372 cells (no fill or tap cells counted) in a 4,692 um2 core of a 6,400 um2
 die. Its worst
 slack is hold in both corners, because the 50 ns clock leaves setup more than 35 ns.
 
