@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all build sar interp gmid layout layout-png logic sim test pytest signoff pending \
-        detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel \
+        detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel lofilt \
         chain-crossings crossings cal-mismatch compression datasheet flow clean
 
 all: build
@@ -151,3 +151,10 @@ lopoles:
 lolevel:
 	$(PYTHON) benches/lolevel.py
 	$(SIGNOFF) sim $(CONFIG) lolevel --corner tt
+
+# The banded LO filter at the three corners, and its levels at the two supply crossings
+lofilt:
+	for corner in $(CORNERS); do for bench in lofilt lofilthd; do \
+	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
+	$(SIGNOFF) sim $(CONFIG) lofilt --corner ff_hot --at vdd=1.71
+	$(SIGNOFF) sim $(CONFIG) lofilt --corner ss_cold --at vdd=1.89
