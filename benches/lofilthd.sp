@@ -17,7 +17,7 @@ foreach b 0 1 2 3
     set stop = "$&stop"
     alterparam lo_hz = $frequency
     set drive = 1
-    foreach pass full cal
+    foreach pass 1 2
       alterparam drive = $drive
       reset
       tran 20p $stop 100n 20p
@@ -31,7 +31,7 @@ foreach b 0 1 2 3
       let hd3 = 20 * log10(h3 / fund)
       let hd5 = 20 * log10(h5 / fund)
       let hd7 = 20 * log10(h7 / fund)
-      if $pass eq full
+      if $pass = 1
         echo "tran_level_{$edge}_b{$b}_mvpp = $&fund"
         echo "hd3_{$edge}_b{$b}_dbc = $&hd3"
         echo "hd5_{$edge}_b{$b}_dbc = $&hd5"
