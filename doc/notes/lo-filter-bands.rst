@@ -71,7 +71,7 @@ Sizes
   a side (3.32 pF), as in the IP, so the gate high-pass stays near 10 MHz.
 - The ladder model's best ladder (D1 at half area, 323 to 500 MHz) was the start. The kit
   adds the interpolator's poly capacitance, the switches' drains and the wires, so band 3
-  wants about three C1 units and one C2 unit fewer than the model. The counts and R2 were
+  wants about three C1 units and two C2 units fewer than the model. The counts and R2 were
   then chosen on .ac grids of the bench at ss_cold (level at the band's top) and ff_hot
   (HD7 at its bottom from the .ac at 7 fLO), for the most level with the HD7 estimate near
   -47 dBc.
@@ -90,7 +90,8 @@ Results
 Schematic throughout, I and Q paths alike, each into the quad through chm_mixer with its own
 chm_bias and D1 at half area, with today's interpolator at full scale. Levels are the
 differential fundamental from .ac. The HD figures come from 20 LO periods after 100 ns
-with a 20 ps step. Runs on commit 3cc7349 with ``make lofilt``, that is
+with a 20 ps step. Runs on commit 3cc7349 (the .ac at ss_cold and ff_hot on db4c33e, whose
+block and .ac deck are the same) with ``make lofilt``, that is
 ``signoff sim signoff/consharm.toml lofilt --corner C`` and ``lofilthd`` at tt, ss_cold and
 ff_hot, and ``lofilt`` at ``--corner ff_hot --at vdd=1.71`` and ``--corner ss_cold --at
 vdd=1.89``.
@@ -206,7 +207,7 @@ lowest LO, and the two above it do the filtering at the harmonics.
      - -50.8 / -53.8 / -47.5
    * - 3
      - -47.9 / -49.0 / -46.3
-     - -52.2 / -49.7 / -52.3
+     - -52.2 / -49.7 / -52.4
      - -59.3
      - -50.7 / -54.4 / -47.1
 
