@@ -110,13 +110,14 @@ with code 3, which gives 460 to 630 mVpp over the corners and an HRR3 of 20 to 2
 
 | Corner | LO (mVpp) | chain HRR3 | model HRR3 | error | Vov0 -10 / +10 mV | eq. 14 bound |
 |---|---|---|---|---|---|---|
-| tt | 542.9 | 22.25 | 20.96 | 1.29 | 19.39 / 23.18 | 19.50 |
-| ss_cold | 462.2 | 21.86 | 19.46 | 2.40 | 18.24 / 21.26 | 18.15 |
-| ff_hot | 631.1 | 22.86 | 22.27 | 0.58 | 20.46 / 24.83 | 20.65 |
+| tt | 538.8 | 22.61 | 20.87 | 1.74 | 19.49 / 22.78 | 19.16 |
+| ss_cold | 459.1 | 22.18 | 19.53 | 2.65 | 18.46 / 21.09 | 17.93 |
+| ff_hot | 625.7 | 23.31 | 22.09 | 1.21 | 20.49 / 24.26 | 20.19 |
 
-These are from `signoff sim signoff/consharm.toml agree --corner C` with the extracted core;
-the README names the CI run of the rows agree, agree_vov0 and agree_floor. The model's gain
-agrees with the chain's within 0.3 to 0.5 dB in the same runs.
+These are from `signoff sim signoff/consharm.toml agree --corner C` with the extracted core
+(tt on commit f46c46a, ss_cold and ff_hot on 4b54ceb, the same circuits); the README names
+the CI run of the rows agree, agree_vov0 and agree_floor. The model's gain agrees with the
+chain's within 0.3 to 0.5 dB in the same runs.
 
 ## Gain
 
