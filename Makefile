@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all build sar interp gmid layout layout-png logic sim test pytest signoff pending \
-        detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel \
+        detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel level \
         chain-crossings crossings cal-mismatch compression datasheet flow clean
 
 all: build
@@ -151,3 +151,8 @@ lopoles:
 lolevel:
 	$(PYTHON) benches/lolevel.py
 	$(SIGNOFF) sim $(CONFIG) lolevel --corner tt
+
+# The 7-bit level ladder in the interpolator against today's interpolator, at the three corners
+level:
+	$(PYTHON) spice/level.py
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) level --corner $$corner --out build/sim/level_$$corner; done
