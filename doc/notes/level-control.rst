@@ -1,0 +1,233 @@
+LO level control in the interpolator
+====================================
+
+``chm_level`` is the interpolator with its level control built in. Every segment of every
+arm is switched at its phase end, either to its phase or to vss, by the static code b6..b0,
+so the output resistance stays the same at every code and nothing is lost at the top code.
+The level at each output is (code + 1)/128 of today's, because one sixteenth of a segment's
+worth of conductance (the tail's termination) is never switched. I and Q take the same code.
+The netlist is written by ``spice/level.py``, which also writes the bench ``benches/level.sp``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ph0..ph7
+     - in
+     - LO phases, 45 degrees apart, 0 to vdd
+   * - b0..b6
+     - in
+     - static level code, b6 the MSB, 1.8 V logic
+   * - lip, lin, lqp, lqn
+     - out
+     - I and Q outputs, sums of three adjacent phases as in ``chm_interp``
+   * - vdd, vss
+     - supply
+     - the code complements and the switch wells
+
+Design
+------
+
+Bits 6 to 3 are segments on the output node whose conductances are 1/2, 1/4, 1/8 and 1/16
+of the output's. Bits 2 to 0 are the legs of an R-2R tail behind a series resistor of
+8 Rout, each leg 16 Rout, with a permanent leg of 16 Rout from the phases as its
+termination. Every segment and leg is a trio of res_high_po from three adjacent phases, like
+today's arms. Rout is today's 978 ohm at tt.
+
+We did not make the small bits as parallel segments. A bit-0 segment would be about
+420 kohm, which in res_high_po has its own RC of several ns and would hardly pass 200 MHz
+(the kit's lumped model would not show it). A ladder for all seven bits would draw about four
+times today's phase current, and it gave -43.5 dBc HD3 at the top code behind the 50 ohm phase
+drivers (doc/notes/level-full-ladder.rst). The tail keeps the largest resistor at 53 kohm
+and the phase current at the top code about 19 % over today's.
+
+The side and centre resistors of a trio have one length and their widths set the ratio, so
+their own RC is the same and it cannot skew the two phases. Each bit's centre to side ratio
+is sqrt2 less the extra droop of the odd phases (which carry two side segments) behind their
+50 ohm drivers at the code where the bit first turns on: 1.400 for bit 6, as today's 5:7:5,
+up to 1.414 in the tail. With 7:5 in every bit, HD3 at ss_cold reached -54 dBc at codes 17
+to 32, where the narrow resistors' width bias moves the ratio most.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - Side segment (kohm)
+     - Side res_high_po (um)
+     - Centre res_high_po (um)
+     - Odd-phase switch, nfet / pfet (um)
+   * - 6
+     - 6.65
+     - w=1.41 l=26.2
+     - w=1.98 l=26.2
+     - 5.1 / 20.7 (shared by two outputs)
+   * - 5
+     - 13.3
+     - w=1.0 l=37.8
+     - w=1.41 l=37.8
+     - 2.6 / 10.4 (shared)
+   * - 4
+     - 26.6
+     - w=0.69 l=52.7
+     - w=0.97 l=52.7
+     - 1.2 / 5.3 (shared)
+   * - 3
+     - 53.2
+     - w=0.35 l=50
+     - w=0.48 l=50
+     - 0.68 / 2.6 (shared)
+   * - 2 to 0 (tail legs)
+     - 53.2
+     - w=0.35 l=50
+     - w=0.48 l=50
+     - 0.42 / 1.35 (one for each output)
+
+Each switch is a transmission gate from the phase and an nfet to vss of the gate's own nfet
+size, so an off segment sees the same resistance as an on one while its phase is low. The
+pfet is sized for the same resistance while the phase is high. Every switch is 5 % of the
+segments it drives at tt and is taken off their resistors, from a table of the kit's triode
+resistance against finger width in the generator. Larger switches hang more junction on
+the phases, and at 4 % HD3 reached -54 dBc. An odd phase's switch serves the side segments
+of both outputs it feeds, which is symmetric and cancels in lip - lin. In the tail the
+switches are not shared (doc/notes/level-shared-tail.rst). Seven inverters make the code
+complements. The block holds 218 MOS and 108 res_high_po, against today's 76 res_high_po.
+The wire estimates are 20 fF on each phase, 10 fF on each output and 4 fF on each tail node.
+
+Bench
+-----
+
+``make level`` runs ``benches/level.sp`` at tt, ss_cold and ff_hot. The phases come from
+benches/include/phases.inc (50 ohm drivers). ``chm_level`` and today's ``chm_interp``, fed
+from copies of the ideal phase sources behind their own 50 ohm, each drive a fixed 2 kohm
+load between lip and lin and between lqp and lqn, with no capacitor, so the harmonics are
+those before the filter. The deck sweeps all 128 codes with an .ac at 200, 600, 1000 and
+1400 MHz from the phases' own phasors, with the phases held low. The output resistance
+comes from 1 MHz with the loads and the phase resistors removed, with the phases held low
+and again held high. Transients at codes 127, 64, 63, 32 and 17 check the sweep and give the
+top-code level against today's and the phase drive power. Steps and DNL are judged over
+codes 17 to 127, where a linear 128-level code keeps every step under 0.5 dB.
+
+The held-high sweep is not used for levels: on-segments then carry a bias current, and its
+levels were 5.7 % off the transients. The held-low sweep agrees with them within 0.7 %.
+
+The run time is that of the same 20-period transient at 200 MHz (``tran 20p 105n 0 20p``)
+of each block alone, at the top code into the same loads, behind the same run's models.
+``benches/runtime.py`` writes the two circuits, which the deck sources in turn twice, and
+reads ngspice's transient time before and after each run.
+
+Results
+-------
+
+Schematic, commit ed8efef, ``signoff sim signoff/consharm.toml level --corner C --out
+build/sim/level_C`` for each corner (``make level``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Rout, phases low / high (ohm)
+     - 963.6 / 963.3
+     - 1050.2 / 1056.3
+     - 861.4 / 857.5
+   * - Rout of today's interpolator (ohm)
+     - 977.8
+     - 1081.6
+     - 862.3
+   * - rout_spread_pct, over all codes, worse state
+     - 0.22
+     - 0.61
+     - 0.51
+   * - full_scale_ratio, top code against today's (transient)
+     - 0.991
+     - 0.997
+     - 0.985
+   * - step_max_db, codes 17 to 127
+     - 0.467
+     - 0.472
+     - 0.462
+   * - lowest code with every step above it within 0.5 dB, range (dB)
+     - 16, 17.42
+     - 15, 17.88
+     - 16, 17.43
+   * - monotonic
+     - 1
+     - 1
+     - 1
+   * - dnl_max_lsb
+     - 0.10
+     - 0.37
+     - 0.48
+   * - DNL at codes 8, 16, 32, 64 (LSB)
+     - 0.04, 0.05, 0.06, 0.04
+     - 0.11, -0.07, -0.19, -0.37
+     - -0.03, 0.20, 0.33, 0.48
+   * - hd3_dbc, worst over codes 17 to 127 (.ac)
+     - -59.4
+     - -57.3
+     - -56.2
+   * - HD3 at all codes 0 to 127 (.ac)
+     - -57.7
+     - -55.7
+     - -47.3
+   * - hd5_dbc, hd7_dbc, worst over codes 17 to 127
+     - -60.4, -17.1
+     - -60.3, -17.2
+     - -59.0, -17.0
+   * - tran_hd3_dbc, worst of the five transient codes
+     - -57.3 (code 127)
+     - -57.2 (code 64)
+     - -54.6 (code 127)
+   * - HD3 of today's interpolator, same load (transient)
+     - -43.0
+     - -40.7
+     - -45.8
+   * - ac_tran_agree_pct
+     - 0.07
+     - 0.61
+     - 0.29
+   * - Phase drive power at the top code, against today's (mW)
+     - 2.72 / 2.28
+     - 2.32 / 1.92
+     - 3.23 / 2.76
+   * - Run time of the 20-period transient, against today's (s)
+     - 9.77 / 0.191
+     - 10.41 / 0.181
+     - 8.94 / 0.167
+
+HD7 is the 5:7:5 interpolator's own 1/7 and is the filter's to remove. Today's
+interpolator gives -43 dBc HD3 here, not the -55 dBc of its ideal ratio: its side arms are
+seven units in series and its centre five, so at 600 MHz the side arms lag the centre.
+
+Run time and device count
+-------------------------
+
+The block's transient takes 51 to 57 times today's, which has no transistor. In absolute
+terms it is about 9 to 10 s of one thread for 105 ns at 20 ps steps, or roughly 4 to 5 minutes
+over the chain's 2.96 us at the same step, against its 34 minutes. The IP's own blocks and
+kit buffers hold roughly 150 MOS today, and the block adds 218. Sharing the odd phases' switches in
+bits 6 to 3 saves 48 MOS. Fewer are not possible with a transmission gate and a pull-down
+for every phase and bit.
+
+Open and not simulated
+----------------------
+
+- At ff_hot the top code's transient HD3 is -54.6 dBc, 0.4 dB over the -55 dBc row (the .ac
+  sweep gives -56.2 over codes 17 to 127). The top code then has more droop than the ratios
+  allow for, and the narrow bits' width bias adds to it. Less trim in bits 5 to 0 should
+  move it under the row at some cost at ss_cold, codes 17 to 64.
+- Rout is 1.4 % under today's at tt, because the shared switches look half their size from
+  one output alone, and the top-code level is 1 to 1.5 % under today's.
+- Mismatch was not simulated. The bit-6 trio's resistors (about 37 um2 each) give roughly
+  0.2 % a segment, or about 0.13 LSB at code 64.
+- The segments' own distributed RC is lumped in the kit's model. The same length in each
+  trio keeps it out of HD3, but the tail and bit 3 (about 0.1 ns each) lag bit 6 by about
+  0.05 rad at 500 MHz, which was not simulated.
+- The level was simulated at 200 MHz only. The tail's node capacitance already takes about
+  0.05 LSB at 200 MHz at every eighth code, and more at 500 MHz.
+- The wire estimates, the code's settling after a change and the switches' leakage were
+  not checked, nor any layout.
