@@ -40,7 +40,7 @@ We did not make the small bits as parallel segments. A bit-0 segment would be ab
 420 kohm, which in res_high_po has its own RC of several ns and would hardly pass 200 MHz
 (the kit's lumped model would not show it). A ladder for all seven bits would draw about four
 times today's phase current, and it gave -43.5 dBc HD3 at the top code behind the 50 ohm phase
-drivers (doc/notes/level-full-ladder.rst). The tail keeps the largest resistor at 53 kohm
+drivers (the note Level ladder loading the phases). The tail keeps the largest resistor at 53 kohm
 and the phase current at the top code about 19 % over today's.
 
 The side and centre resistors of a trio have one length and their widths set the ratio, so
@@ -91,7 +91,7 @@ segments it drives at tt and is taken off their resistors, from a table of the k
 resistance against finger width in the generator. Larger switches hang more junction on
 the phases, and at 4 % HD3 reached -54 dBc. An odd phase's switch serves the side segments
 of both outputs it feeds, which is symmetric and cancels in lip - lin. In the tail the
-switches are not shared (doc/notes/level-shared-tail.rst). Seven inverters make the code
+switches are not shared (the note Shared switches in the level ladder's tail). Seven inverters make the code
 complements. The block holds 218 MOS and 108 res_high_po, against today's 76 res_high_po.
 The wire estimates are 20 fF on each phase, 10 fF on each output and 4 fF on each tail node.
 

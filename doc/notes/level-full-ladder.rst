@@ -14,5 +14,5 @@ Fix
    Bits 6 to 3 are parallel segments on the output node and only bits 2 to 0 sit in an R-2R
    tail of one sixteenth of the output's conductance, so the phases carry about 19 % more
    than today's at the top code and no resistor exceeds 53 kohm. The switches went from 3 %
-   to 5 % of their segments, which halves the junction on the phases. The top code's HD3 is
-   -57.3 dBc at tt (doc/notes/level-control.rst).
+   to 5 % of their segments, which takes 40 % of the junction off the phases. The top code's HD3 is
+   -57.3 dBc at tt (the note LO level control in the interpolator).

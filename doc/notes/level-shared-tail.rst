@@ -12,4 +12,4 @@ In the parallel segments on the output node only the output resistance feels it,
 Fix
    The tail's switches on the odd phases are one for each output (218 MOS instead of 182),
    and its legs and series resistors went to w=0.35 and w=0.5, which also cuts the tail's
-   node capacitance. The DNL is now at most 0.10 LSB at tt (doc/notes/level-control.rst).
+   node capacitance. The DNL is now at most 0.10 LSB at tt (the note LO level control in the interpolator).
