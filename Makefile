@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all build sar interp gmid layout layout-png logic sim test pytest signoff pending \
-        detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel lofilt \
+        detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel lofilt level \
         chain-crossings crossings cal-mismatch compression datasheet flow clean
 
 all: build
@@ -163,3 +163,8 @@ lofilt:
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner $$corner || exit 1; done; done
 	$(SIGNOFF) sim $(CONFIG) lofilt --corner ff_hot --at vdd=1.71
 	$(SIGNOFF) sim $(CONFIG) lofilt --corner ss_cold --at vdd=1.89
+
+# The 7-bit level ladder in the interpolator against today's interpolator, at the three corners
+level:
+	$(PYTHON) spice/level.py
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) level --corner $$corner --out build/sim/level_$$corner; done
