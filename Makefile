@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all build sar interp gmid layout layout-png logic sim test pytest signoff pending \
-        detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel lofilt level \
+        detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel lofilt level lopath \
         chain-crossings crossings cal-mismatch compression datasheet flow clean
 
 all: build
@@ -168,3 +168,9 @@ lofilt:
 level:
 	$(PYTHON) spice/level.py
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) level --corner $$corner --out build/sim/level_$$corner; done
+
+# The level ladder and the banded filter together, at the three corners and both crossings
+lopath:
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) lopath --corner $$corner || exit 1; done
+	$(SIGNOFF) sim $(CONFIG) lopath --corner ff_hot --at vdd=1.71
+	$(SIGNOFF) sim $(CONFIG) lopath --corner ss_cold --at vdd=1.89
