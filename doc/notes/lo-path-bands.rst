@@ -54,7 +54,7 @@ ff, 1.71 V, 85 C   181.5   276     379.5   510
 ss, 1.89 V, -40 C  127.5   199.5   285     402
 =================  ======  ======  ======  ======
 
-At ff_hot 200 mVpp covers every band. At ss_cold it covers the lower 37 to 58 % of each band.
+At ff_hot 200 mVpp covers every band. At ss_cold it covers the lower 25 to 43 % of each band.
 
 What was not run
 ----------------
