@@ -39,6 +39,28 @@ b103f38. The level budget for 100 to 500 MHz (doc/notes/lo-level-budget.rst) sho
 top band needs three poles, D1 at half its area and a level control that loses nothing at
 its top code.
 
+The two blocks that do this are designed and simulated from their schematics, but are not
+yet in the product, whose drawn core still holds today's path:
+
+| Block | What it is | Record |
+|---|---|---|
+| chm_level | the interpolator with a 7-bit level ladder in its arms, so its output resistance and its top-code level are today's | `make level`, doc/notes/level-control.rst |
+| chm_lofilt | three poles with unit MIM banks switched by band[1:0] | `make lofilt`, doc/notes/lo-filter-bands.rst |
+
+Together, into the quad and D1 at half area (`make lopath` on commit 7403152, schematic, no
+mismatch), they calibrate 100 mVpp from 100 to 500 MHz at every corner and both supply
+crossings with three codes to spare:
+
+| band[1:0] | LO (MHz) | Highest LO for 100 mVpp, ss_cold / tt / ff_hot (MHz) | 200 mVpp at ss_cold up to (MHz) |
+|---|---|---|---|
+| 0 | 100 to 156 | 181.5 / 226.5 / 289.5 | 118.5 |
+| 1 | 148 to 236 | 280.5 / 348 / 442.5 | 186 |
+| 2 | 224 to 345 | 402 / 492 / 600 | 267 |
+| 3 | 328 to 500 | 573 / 600 / 600 | 370.5 |
+
+50 mVpp calibrates over every band too, but its steps reach 0.76 dB at ff_hot, against
+0.5 dB (doc/notes/lo-path-bands.rst).
+
 ## Block diagram
 
 ```
