@@ -161,7 +161,8 @@ slack is hold in both corners, because the 50 ns clock leaves setup more than 35
 
 ## LO band
 
-The gate path has two poles near 120 MHz, while the reference tap is flat in frequency. One
+The gate path has two poles that move with the code (52 and 107 MHz at code 0, 96 and 180 MHz
+at code 63, tt, `make lopoles` on commit ce4365b), while the reference tap is flat in frequency. One
 code range therefore calibrates only a band of LO frequencies. `make loband` (an .ac of the
 LO path over every code, with the detector balance from short transients) gives the band in
 which some code lands within 85 to 115 mVpp:
@@ -179,6 +180,14 @@ The band common to the three corners is 52.5 to 237.5 MHz (`make loband` on comm
 is where code 0 no longer reaches the window, which the filter and the Cc divider into the
 gate load set. Below the lower edge code 63 still leaves too much
 LO. The model's frequency sweep below shows the same edges in 50 MHz steps.
+
+The band of 100 to 500 MHz needs the level ladder in the interpolator (chm_level) and the
+three-pole filter with four switched bands (chm_lofilt). Both are designed from their
+schematics but are not yet in the drawn core. Together they calibrate 50 and 100 mVpp over
+every band at every corner and both supply crossings with three codes to spare (`make lopath`
+on commit 7403152, schematic, no mismatch; the table is in the README). Their open points
+are the 50 mVpp mode's steps of up to 0.76 dB at ff_hot, the ladder's HD3 of -54.6 dBc at
+ff_hot at its top code, and 19 % more phase power at the top code.
 
 ## Power by block
 
