@@ -414,3 +414,20 @@ runs and by the SAR's testbench.
        (doc/notes/second-pass-window.rst).
      - ``make logic`` (both window ends, a window held at a range end, the difference check
        alone, widths 6 and 7).
+   * - L3
+     - A linear 7-bit ladder gives steps of at most 0.5 dB only from code 17 up. Where the
+       path is strongest (band bottoms at ff_hot, about 530 mVpp at the top code) 50 mVpp
+       lands near code 12, where a step is 0.6 to 0.76 dB.
+     - moderate (the 50 mVpp mode)
+     - Not fixed yet. An eighth bit, or a mode bit that switches a coarse step of the
+       ladder, gives about 0.35 dB there. 100 mVpp stays within 0.37 dB.
+     - ``make lopath`` (schematic, commit 7403152), doc/notes/lo-path-bands.rst.
+   * - L4
+     - At the top code the quad gates swing about five times their calibrated level at the
+       bottoms of the lower bands at ff_hot, and their own nonlinearity gives LO HD3 of
+       -41.8 to -44.4 dBc there, while the filter's node before R3 is near -63 dBc.
+     - minor (only reached at codes that calibration does not use)
+     - None in the filter, since lower poles would cost band 1 its level at ss_cold. At the
+       calibrated level of the 200 mVpp mode (240 mVpp) HD3 is at most -49.7 dBc at every
+       corner (doc/notes/gate-hd3-full-scale.rst).
+     - ``make lofilt`` (schematic, commit 3cc7349).
