@@ -342,8 +342,8 @@ Review of the plan for the modes and the quadrature pair
 
 The plan's extension (bands, amplitude modes, offset-cancelled calibration, the I/Q pair,
 every block drawn) was read before any circuit work, by hand arithmetic and one .ac of the
-LO path on the extracted core. L1 and L2 were found later in this work, by the level budget's
-runs and by the SAR's testbench.
+LO path on the extracted core. L1 to L4 were found later in this work, by the level budget's
+runs, by the SAR's testbench and by the benches of the new LO blocks.
 
 .. list-table::
    :header-rows: 1
