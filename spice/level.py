@@ -42,15 +42,17 @@ def width_for(length, ohms):
 # The output resistance is today's (35/17 of the w=5.73 l=7.1 unit). Behind the 50 ohm phase
 # drivers the odd phases, which carry two side segments, droop about 1 % more than the even
 # ones at the top code, and less at lower codes. Each bit's centre to side ratio is sqrt2
-# less that droop at the code where the bit first turns on, so 7:5 at the top, as today, and
-# sqrt2 in the tail. The third harmonic cancels only where the two meet.
+# less a share of that droop, so 7:5 in bit 6, as today. The share halves every
+# DROOP_HALVING_BITS bits down from bit 6, because a small bit is on at high codes too, where
+# the droop is large, and because at ff the narrow resistors' width bias raises their ratio.
 UNIT_OHMS = resistance(5.73, 7.1)
 OUTPUT_OHMS = UNIT_OHMS * 35 / 17
 DROOP = 0.01
+DROOP_HALVING_BITS = 2
 
 
 def shares(bit):
-    ratio = 2 ** 0.5 / (1 + DROOP * 2.0 ** ((bit if bit is not None else 0) - 6))
+    ratio = 2 ** 0.5 / (1 + DROOP * 2.0 ** (((bit if bit is not None else 0) - 6) / DROOP_HALVING_BITS))
     return {"side": 1 / (2 + ratio), "centre": ratio / (2 + ratio)}
 
 
