@@ -42,13 +42,14 @@ def width_for(length, ohms):
 # The output resistance is today's (35/17 of the w=5.73 l=7.1 unit). Behind the 50 ohm phase
 # drivers the odd phases, which carry two side segments, droop about 1 % more than the even
 # ones at the top code, and less at lower codes. Each bit's centre to side ratio is sqrt2
-# less a share of that droop, so 7:5 in bit 6, as today. The share halves every
-# DROOP_HALVING_BITS bits down from bit 6, because a small bit is on at high codes too, where
-# the droop is large, and because at ff the narrow resistors' width bias raises their ratio.
+# less a share of DROOP, all of it in bit 6 (1.398, a little under today's 7:5). The share
+# halves every DROOP_HALVING_BITS bits down from bit 6, because a small bit is on at high
+# codes too, where the droop is large, and because at ff the narrow resistors' width bias
+# raises their ratio.
 UNIT_OHMS = resistance(5.73, 7.1)
 OUTPUT_OHMS = UNIT_OHMS * 35 / 17
-DROOP = 0.01
-DROOP_HALVING_BITS = 2
+DROOP = 0.0115
+DROOP_HALVING_BITS = 1.75
 
 
 def shares(bit):
