@@ -44,11 +44,39 @@ drivers (the note Level ladder loading the phases). The tail keeps the largest r
 and the phase current at the top code about 19 % over today's.
 
 The side and centre resistors of a trio have one length and their widths set the ratio, so
-their own RC is the same and it cannot skew the two phases. Each bit's centre to side ratio
-is sqrt2 less the extra droop of the odd phases (which carry two side segments) behind their
-50 ohm drivers at the code where the bit first turns on: 1.400 for bit 6, as today's 5:7:5,
-up to 1.414 in the tail. With 7:5 in every bit, HD3 at ss_cold reached -54 dBc at codes 17
-to 32, where the narrow resistors' width bias moves the ratio most.
+their own RC is the same and it cannot skew the two phases. The odd phases carry two side
+segments and droop more than the even ones behind their 50 ohm drivers, about 1 % more at
+the top code. Each bit's centre to side ratio is sqrt2 less a share of that droop. The
+share is all of ``DROOP`` (1.15 %) in bit 6 and halves every ``DROOP_HALVING_BITS`` (1.75)
+bits below it, so the ratios run from 1.398 in bit 6 to 1.413 at the tail's end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bit
+     - 6
+     - 5
+     - 4
+     - 3
+     - 2
+     - 1
+     - 0 and termination
+   * - Centre to side ratio at tt
+     - 1.3981
+     - 1.4034
+     - 1.4069
+     - 1.4093
+     - 1.4109
+     - 1.4120
+     - 1.4127
+
+The trim sits between two limits. A small bit is on at high codes too, where the droop is
+large, so a ratio set for the code where the bit first turns on leaves the top code
+short of trim. The narrow resistors' width bias moves their ratio with the process
+(the kit's poly width moves by 11 nm at ff and ss), by about 0.014 in bit 3 and the tail
+and 0.003 in bit 6, up at ff_hot and down at ss_cold. With 7:5 in every bit, HD3 at ss_cold
+reached -54 dBc at codes 17 to 32. With the share halving every bit, HD3 at ff_hot reached
+-54.6 dBc at the top code (the note Level trim across corners).
 
 .. list-table::
    :header-rows: 1
@@ -61,18 +89,18 @@ to 32, where the narrow resistors' width bias moves the ratio most.
    * - 6
      - 6.65
      - w=1.41 l=26.2
-     - w=1.98 l=26.2
+     - w=1.97 l=26.2
      - 5.1 / 20.7 (shared by two outputs)
    * - 5
      - 13.3
      - w=1.0 l=37.8
-     - w=1.41 l=37.8
+     - w=1.40 l=37.8
      - 2.6 / 10.4 (shared)
    * - 4
      - 26.6
-     - w=0.69 l=52.7
-     - w=0.97 l=52.7
-     - 1.2 / 5.3 (shared)
+     - w=0.69 l=52.6
+     - w=0.97 l=52.6
+     - 1.2 / 5.2 (shared)
    * - 3
      - 53.2
      - w=0.35 l=50
@@ -120,7 +148,7 @@ reads ngspice's transient time before and after each run.
 Results
 -------
 
-Schematic, commit ed8efef, ``signoff sim signoff/consharm.toml level --corner C --out
+Schematic, commit c13f79d, ``signoff sim signoff/consharm.toml level --corner C --out
 build/sim/level_C`` for each corner (``make level``).
 
 .. list-table::
@@ -143,9 +171,9 @@ build/sim/level_C`` for each corner (``make level``).
      - 0.61
      - 0.51
    * - full_scale_ratio, top code against today's (transient)
-     - 0.991
+     - 0.990
      - 0.997
-     - 0.985
+     - 0.984
    * - step_max_db, codes 17 to 127
      - 0.467
      - 0.472
@@ -160,28 +188,28 @@ build/sim/level_C`` for each corner (``make level``).
      - 1
    * - dnl_max_lsb
      - 0.10
-     - 0.37
-     - 0.48
+     - 0.35
+     - 0.49
    * - DNL at codes 8, 16, 32, 64 (LSB)
-     - 0.04, 0.05, 0.06, 0.04
-     - 0.11, -0.07, -0.19, -0.37
-     - -0.03, 0.20, 0.33, 0.48
+     - 0.04, 0.05, 0.05, 0.06
+     - 0.11, -0.07, -0.20, -0.35
+     - -0.03, 0.20, 0.33, 0.49
    * - hd3_dbc, worst over codes 17 to 127 (.ac)
-     - -59.4
-     - -57.3
-     - -56.2
+     - -58.6 (code 64)
+     - -56.0 (code 64)
+     - -57.9 (code 127)
    * - HD3 at all codes 0 to 127 (.ac)
-     - -57.7
-     - -55.7
+     - -57.4
+     - -54.1
      - -47.3
    * - hd5_dbc, hd7_dbc, worst over codes 17 to 127
-     - -60.4, -17.1
-     - -60.3, -17.2
-     - -59.0, -17.0
+     - -60.9, -17.1
+     - -59.7, -17.2
+     - -60.0, -17.0
    * - tran_hd3_dbc, worst of the five transient codes
-     - -57.3 (code 127)
-     - -57.2 (code 64)
-     - -54.6 (code 127)
+     - -58.3 (code 127)
+     - -56.0 (code 64)
+     - -56.1 (code 127)
    * - HD3 of today's interpolator, same load (transient)
      - -43.0
      - -40.7
@@ -195,18 +223,63 @@ build/sim/level_C`` for each corner (``make level``).
      - 2.32 / 1.92
      - 3.23 / 2.76
    * - Run time of the 20-period transient, against today's (s)
-     - 9.77 / 0.191
-     - 10.41 / 0.181
-     - 8.94 / 0.167
+     - 10.12 / 0.176
+     - 9.02 / 0.168
+     - 8.78 / 0.172
 
-HD7 is the 5:7:5 interpolator's own 1/7 and is the filter's to remove. Today's
+HD7 is the 5:7:5 interpolator's own 1/7 and is the filter's to remove. The codes under 17
+are out of use, and at ff_hot HD3 there reaches -47 dBc. Today's
 interpolator gives -43 dBc HD3 here, not the -55 dBc of its ideal ratio: its side arms are
 seven units in series and its centre five, so at 600 MHz the side arms lag the centre.
+
+Trim across corners
+-------------------
+
+The trim was set in three runs of the bench at the three corners (schematic, ``signoff sim
+signoff/consharm.toml level --corner C --out build/sim/level_C``, as ``make level`` runs it),
+each at the commit that holds it. The first trim set each bit for the code where it first turns on, and
+it missed the -55 dBc row at ff_hot. The trims hardly move the other rows. Across the
+three runs the steps changed by under 0.001 dB, the Rout spread by under 0.001 points and
+the full scale by under 0.0003, at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Commit
+     - DROOP, halving (bits)
+     - hd3_dbc, tt / ss_cold / ff_hot
+     - tran_hd3_dbc, tt / ss_cold / ff_hot
+   * - ed8efef
+     - 1 %, 1
+     - -59.4 / -57.3 / -56.2
+     - -57.3 / -57.2 / -54.6 (code 127)
+   * - 9b2434d
+     - 1 %, 2
+     - -60.1 / -56.3 (code 24) / -57.1
+     - -57.8 / -57.2 / -55.3 (code 127)
+   * - c13f79d
+     - 1.15 %, 1.75
+     - -58.6 / -56.0 (code 64) / -57.9
+     - -58.3 / -56.0 (code 64) / -56.1 (code 127)
+
+Halving the share every two bits lowered the ratios of bits 5 to 0 by 0.0015 to 0.0035 and
+brought ff_hot's top code to -55.3 dBc. ss_cold's worst code moved from 64 (-57.3 dBc) to 24
+(-56.3 dBc), where bits 4 and 3 are on and their ratios are lowest. The third
+trim came from ``python3 spice/level_trim.py DROOP HALVING_BITS``, which takes the runs in
+build/sim at the three corners, made with that trim, and predicts the worst HD3 for others. It takes each code's HD3 as the conductance-weighted
+mean of the bits' ratios, moved by the kit's corner width bias, against sqrt2 less the
+droop at that code, plus what the ratios do not reach. That residue is about -63 dBc at
+ff_hot's top code in the .ac sweep, and the transient adds about -60 dBc to it there, the
+same in every trim. On the runs of 9b2434d the script gives 1.15 % and 1.75 bits as the best
+of its grid, with ff_hot's top code and ss_cold's code 64 (bit 6 alone) within 0.2 dB of
+each other at about -56 dBc, and the runs of c13f79d agreed within 0.3 dB. On the runs of
+c13f79d the grid finds no better trim, so about 1 dB is the margin a trim of this form can
+give.
 
 Run time and device count
 -------------------------
 
-The block's transient takes 51 to 57 times today's, which has no transistor. In absolute
+The block's transient takes 51 to 58 times today's, which has no transistor. In absolute
 terms it is about 9 to 10 s of one thread for 105 ns at 20 ps steps, or roughly 4 to 5 minutes
 over the chain's 2.96 us at the same step, against its 34 minutes. The IP's own blocks and
 kit buffers hold roughly 150 MOS today, and the block adds 218. Sharing the odd phases' switches in
@@ -216,10 +289,10 @@ for every phase and bit.
 Open and not simulated
 ----------------------
 
-- At ff_hot the top code's transient HD3 is -54.6 dBc, 0.4 dB over the -55 dBc row (the .ac
-  sweep gives -56.2 over codes 17 to 127). The top code then has more droop than the ratios
-  allow for, and the narrow bits' width bias adds to it. Less trim in bits 5 to 0 should
-  move it under the row at some cost at ss_cold, codes 17 to 64.
+- HD3 holds the -55 dBc row by about 1 dB, at ss_cold code 64 and at ff_hot code 127. The
+  narrow resistors' width bias sets that margin, and only a geometry whose ratio does not
+  rest on the width of a 0.35 um resistor would widen it. The transient checks five codes,
+  and the .ac sweep, which the trim follows within 0.3 dB, stands for the rest.
 - Rout is 1.4 % under today's at tt, because the shared switches look half their size from
   one output alone, and the top-code level is 1 to 1.5 % under today's.
 - Mismatch was not simulated. The bit-6 trio's resistors (about 37 um2 each) give roughly
