@@ -69,11 +69,26 @@ def fit_poles(f, level, f_max=2e9):
     return poles, 20 * value / np.log(10)
 
 
+def hd7_dbc(f, level, lo_hz):
+    """LO HD7 at the gates from the filter's .ac: the phases' 7th is a seventh of their
+    fundamental, and the 5:7:5 sum passes it as it passes the fundamental."""
+    at = lambda hz: np.interp(np.log(hz), np.log(f), level)
+    return 20 * np.log10(at(7 * lo_hz) / at(lo_hz) / 7)
+
+
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
+    worst_hd7 = -np.inf
+    lowest_top = np.inf
     for band, (bottom, top) in enumerate(EDGES_MHZ):
         data = np.loadtxt(os.path.join(folder, f"lofilt_b{band}.txt"), ndmin=2)
         f, level = data[:, 0], data[:, 1]
+        if f[0] > bottom * 1e6 or f[-1] < 7 * top * 1e6:
+            raise SystemExit(f"lofilt.py: band {band}'s sweep does not reach 7 times its top")
+        hd7 = hd7_dbc(f, level, bottom * 1e6)
+        print(f"hd7_bottom_b{band}_dbc = {hd7:.2f}")
+        worst_hd7 = max(worst_hd7, hd7)
+        lowest_top = min(lowest_top, float(np.interp(np.log(top * 1e6), np.log(f), level)))
         poles, rms = fit_poles(f, level)
         for index, pole in enumerate(poles, start=1):
             print(f"pole{index}_b{band}_mhz = {pole / 1e6:.1f}")
@@ -86,6 +101,8 @@ def main():
             reached = grid[in_band >= target]
             highest = reached.max() / 1e6 if len(reached) else 0.0
             print(f"top200{suffix}_b{band}_mhz = {highest:.1f}")
+    print(f"hd7_worst_dbc = {worst_hd7:.2f}")
+    print(f"level_top_min_mvpp = {lowest_top:.2f}")
 
 
 if __name__ == "__main__":
