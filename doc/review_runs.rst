@@ -292,3 +292,16 @@ ss_cold, 1.89 V    5     107.67 mVpp not run             673 s
 
 The calibration-only bench ``calmis`` was moved from a 20 ps to a 50 ps step on commit
 3926dfe. At tt both gave code 13 and 99.55 mVpp, in 683 and 502 s.
+
+LO band blocks (findings 19, 24, 25 and L1 to L4)
+-------------------------------------------------
+
+The level ladder and the banded filter are simulated from their schematics, outside the
+product, by ``make level`` (chm_level, commit c13f79d), ``make lofilt`` (chm_lofilt, commits
+db4c33e and 3cc7349) and ``make lopath`` (both together into the gate loads, commit
+7403152). The figures are in doc/notes/level-control.rst, doc/notes/lo-filter-bands.rst and
+doc/notes/lo-path-bands.rst. CI runs lofilt's .ac at every corner for the rows lofilt_level
+and lofilt_hd7, and the planted fault fault_band_bit (one group of the pole 2 bank switched
+by the wrong band enable) takes the level at band 2's top at ss_cold to 108.9 mVpp, under
+the row's 119 mVpp (``signoff sim signoff/consharm.toml lofilt --corner ss_cold`` on a copy
+with the patch applied, commit d9c039a).
