@@ -296,8 +296,8 @@ specification and the plan, with chain runs at other LO frequencies, edges and l
        left is the detectors' own 0.172 mV (1 sigma), about 1.9 % of the level at 100 mVpp
        (doc/notes/calibration-offset.rst).
      - ``signoff sim crossings/consharm_crossings.toml offset --samples 30`` (schematic).
-       ``make cal-mismatch`` with the swap is not recorded yet (listed in signoff/pending,
-       cal_mismatch).
+       ``make cal-mismatch`` (commit 3926dfe): 2.9 mVpp at 1 sigma over 30 samples, from
+       92.5 to 102.7 mVpp.
    * - 19
      - Every corner calibrates only from 52.5 to 237.5 MHz, while the datasheet sweeps 100 to
        500 MHz. Code 0 reaches 164 mVpp at tt and 119 mVpp at ss_cold, so no 200 mVpp level

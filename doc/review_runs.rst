@@ -247,8 +247,12 @@ left after the two passes    0.172 mV
 
 ``signoff sim signoff/consharm.toml lo_absent --corner C`` raised cal_sat and done with a
 planted offset of either sign at tt, ss_cold and ff_hot (commit 777d519) and at tt again
-after the second pass was widened to 32 codes (commit ca9a27d, codes 16 and 48). The
-30-sample calibration spread with the swap is not recorded (signoff/pending, cal_mismatch).
+after the second pass was widened to 32 codes (commit ca9a27d, codes 16 and 48).
+
+``make cal-mismatch`` on commit 3926dfe (30 fixed-seed samples at tt, extracted core, the
+other blocks schematic, the calibration bench at a 50 ps step) gave a calibrated level of
+98.8 mVpp mean and 2.9 mVpp sigma, from 92.5 to 102.7 mVpp, at codes 12 to 15, with done
+high and cal_sat low in every sample. Before the swap the same run gave 104.1 and 7.8 mVpp.
 
 Compression (finding 20)
 ------------------------

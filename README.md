@@ -171,8 +171,8 @@ core). Calibrated anywhere in
 the specification's range, the amplitude then stays within 85 to 115 mVpp over 1.71 to
 1.89 V and -40 to 85 C, so no new calibration is needed for supply or temperature alone.
 The tightest case is a calibration at ss, 1.89 V, -40 C, with 4 % of supply left. The
-calibration's own mismatch spread (7.8 mVpp at 1 sigma before the input swap, `make
-cal-mismatch`, not yet recorded with it) is not in these margins, and a part calibrated near either end of its window should be calibrated
+calibration's own mismatch spread (2.9 mVpp at 1 sigma with the input swap, 7.8 mVpp
+before it, `make cal-mismatch` on commit 3926dfe) is not in these margins, and a part calibrated near either end of its window should be calibrated
 again after a supply move of more than about 2 %.
 
 ## Running it

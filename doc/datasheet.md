@@ -151,8 +151,10 @@ this at every corner with static phases and a planted offset of either sign.
 - Before the input swap, 30 fixed-seed mismatch samples at tt (`make cal-mismatch`,
   schematic) gave a mean of 104.1 mVpp and a sigma of 7.8 mVpp, with 2 of 30 samples
   outside the 85 to 115 mVpp window. The swap leaves the detectors' own 0.172 mV at 1 sigma
-  (offset bench, 30 samples, schematic), against 0.465 mV before, which predicts about
-  1.9 mVpp. That is an estimate: the 30 calibrations with the swap are not recorded yet.
+  (offset bench, 30 samples, schematic), against 0.465 mV before. With the swap the same 30
+  samples give a mean of 98.8 mVpp and a sigma of 2.9 mVpp, from 92.5 to 102.7 mVpp, codes
+  12 to 15, cal_sat low in every one (`make cal-mismatch` on commit 3926dfe, extracted core,
+  other blocks schematic). The 50 and 200 mVpp spreads wait for the modes.
 
 The SAR, routed alone by the kit's stock OpenROAD flow on sky130hd (`make flow` on commit
 5e22a8e), has 372 cells (no fill or tap cells counted) in a 4,692 um2 core of a 6,400 um2
@@ -245,10 +247,9 @@ bound, with the quad's and the LO's terms at their worst phase.
 
 Each item but the last is also a row of signoff/pending, which CI prints.
 
-- Calibration under mismatch. The comparator's offset is now cancelled by the second pass,
-  but the spread over 30 samples with it is not recorded, because 30 calibrations on the
-  extracted core take about 10 hours of one thread. Three samples gave 96.6, 99.9 and
-  96.9 mVpp.
+- Calibration under mismatch. The spread with the second pass is 2.9 mVpp at 1 sigma at
+  100 mVpp (30 samples at tt). The spreads of the 50 and 200 mVpp modes are not recorded,
+  because the modes are not built.
 - LO band and modes. One band of about 52.5 to 237.5 MHz at every corner, and one level of
   100 mVpp. The level budget for 100 to 500 MHz is in doc/notes/lo-level-budget.rst.
 - LO filter. The attenuator's output resistance is not small against R2, so pole 2 moves
