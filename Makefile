@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all build sar interp gmid layout layout-png logic sim test pytest signoff pending \
-        detref lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel lofilt \
+        detref detrefm lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel lofilt \
         chain-crossings crossings cal-mismatch compression datasheet flow clean
 
 all: build
@@ -68,6 +68,9 @@ pending:
 # REVIEW RUNS
 detref:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) detref --corner $$corner; done
+
+detrefm:
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) detrefm --corner $$corner --out build/sim/detrefm_$$corner; done
 
 lohd:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) lohd --corner $$corner; done
