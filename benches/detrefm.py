@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Run times of the detrefm transients: the deck's own runs and each path alone."""
+"""Run times of the detrefm and detrefmtop transients, the deck's own runs and today's tap's."""
 import os
 import re
 import subprocess
@@ -8,7 +8,7 @@ import sys
 TAG = re.compile(r"^timing (\w+)$")
 TIME = re.compile(r"^Total analysis time \(seconds\) = ([0-9.eE+-]+)")
 INIT = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set ngbehavior=hsa"]
-TRAN = "tran 10p 400n 200n 10p"
+TRAN = {"tap": "tran 10p 400n 200n 10p", "top": "tran 10p 300n 100n 10p"}
 
 
 class BadInput(Exception):
@@ -41,18 +41,21 @@ def find(lines, start):
     raise BadInput(f"no line beginning '{start}' in the deck")
 
 
-def one_path(lines, name, probes, folder):
-    """Write and run the deck with one path alone in the 100 mVpp mode."""
-    today = find(lines, "xbiaso ")
-    new = find(lines, "vamp0 ")
+def one_path(lines, bench, name, probes, folder):
+    """Write and run the deck with one tap alone in the 100 mVpp mode."""
     control = find(lines, ".control")
     end = find(lines, ".endc")
-    if name == "today":
-        body = lines[:new]
+    if bench == "top":
+        # Today's top in place of the copy, on the same stimulus.
+        body = lines[:control]
+        dut = find(body, "xdut ")
+        body[dut] = body[dut].replace(" amp0 amp1 consharm_ampm", " consharm")
+    elif name == "today":
+        body = lines[:find(lines, "vamp0 ")]
     else:
-        body = lines[:today] + lines[new:control]
+        body = lines[:find(lines, "xbiaso ")] + lines[find(lines, "vamp0 "):control]
     timing = [".control", "set noaskquit", "alterparam amp0=1", "reset", f"save {probes}",
-              f"echo \"timing {name}\"", TRAN, "rusage time", ".endc"]
+              f"echo \"timing {name}\"", TRAN[bench], "rusage time", ".endc"]
     deck = body + timing + lines[end + 1:]
     cells = ".include " + os.path.abspath(os.path.join(folder, "cells.spice"))
     deck = [cells if line.strip() == ".include cells.spice" else line for line in deck]
@@ -75,17 +78,25 @@ def one_path(lines, name, probes, folder):
 
 
 def main():
+    bench = sys.argv[1] if len(sys.argv) > 1 else "tap"
+    if bench not in TRAN:
+        print(f"usage: detrefm.py [{'|'.join(TRAN)}]", file=sys.stderr)
+        return 1
     folder = os.environ.get("SIGNOFF_DIR", ".")
     try:
         times = analysis_times(os.path.join(folder, "run.log"))
         if len(times) != 3:
             raise BadInput("the deck's log lacks its three timed runs")
         for tag, seconds in times:
-            print(f"run_s_both_{tag} = {seconds:.1f}")
+            prefix = "run_s_both" if bench == "tap" else "run_s"
+            print(f"{prefix}_{tag} = {seconds:.1f}")
         with open(os.path.join(folder, "run.sp")) as handle:
             lines = handle.read().splitlines()
-        print(f"run_s_today = {one_path(lines, 'today', 'v(rpo) v(rno)', folder):.1f}")
-        print(f"run_s_new = {one_path(lines, 'new', 'v(rpm) v(rnm)', folder):.1f}")
+        if bench == "top":
+            print(f"run_s_today = {one_path(lines, bench, 'today', 'v(xdut.rp) v(xdut.rn)', folder):.1f}")
+        else:
+            print(f"run_s_today = {one_path(lines, bench, 'today', 'v(rpo) v(rno)', folder):.1f}")
+            print(f"run_s_new = {one_path(lines, bench, 'new', 'v(rpm) v(rnm)', folder):.1f}")
     except (OSError, BadInput) as error:
         print(f"detrefm.py: {error}", file=sys.stderr)
         return 1
