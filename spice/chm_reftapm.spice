@@ -209,76 +209,77 @@ xcnc3_9 nc3 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 
 * LOAD AND BIAS
 * A 1.96 um unit has the highest area for its perimeter at 8.96 fF, and a 1.0 um strip
-* 127.4 um long has the same ratio of the two, so tap and load move alike at the cap
+* about 127 um long has the same ratio of the two, so tap and load move alike at the cap
 * corners. Wider strips would need shorter lengths and more instances. The node's MIM
-* total is chm_reftap's (10.42 pF a side with the slices), so the followers keep their
-* share and Rb keeps the high-pass time constant.
-xclp0 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425 ; 297 fF, the units' perimeter share
-xclp1 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp2 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp3 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp4 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp5 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp6 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp7 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp8 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp9 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp10 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp11 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp12 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp13 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp14 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp15 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp16 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp17 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp18 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp19 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp20 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp21 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp22 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp23 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp24 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp25 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp26 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp27 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp28 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp29 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp30 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp31 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xclp32 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln0 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln1 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln2 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln3 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln4 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln5 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln6 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln7 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln8 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln9 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln10 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln11 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln12 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln13 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln14 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln15 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln16 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln17 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln18 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln19 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln20 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln21 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln22 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln23 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln24 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln25 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln26 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln27 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln28 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln29 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln30 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln31 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
-xcln32 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.425
+* total is chm_reftap's (10.4 pF a side with the slices), so the followers keep their
+* share and Rb keeps the high-pass time constant. The strips are 0.3 um longer than the
+* exact match, which centres the 100 mVpp mode on chm_reftap over the corners.
+xclp0 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725 ; 298 fF, the units' perimeter share
+xclp1 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp2 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp3 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp4 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp5 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp6 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp7 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp8 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp9 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp10 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp11 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp12 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp13 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp14 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp15 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp16 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp17 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp18 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp19 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp20 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp21 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp22 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp23 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp24 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp25 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp26 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp27 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp28 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp29 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp30 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp31 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xclp32 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln0 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln1 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln2 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln3 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln4 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln5 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln6 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln7 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln8 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln9 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln10 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln11 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln12 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln13 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln14 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln15 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln16 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln17 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln18 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln19 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln20 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln21 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln22 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln23 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln24 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln25 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln26 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln27 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln28 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln29 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln30 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln31 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+xcln32 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
 xrbp rp vg vss sky130_fd_pr__res_high_po w=1.41 l=4.48
 xrbn rn vg vss sky130_fd_pr__res_high_po w=1.41 l=4.48
 
