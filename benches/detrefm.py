@@ -57,8 +57,12 @@ def one_path(lines, bench, name, probes, folder):
     timing = [".control", "set noaskquit", "alterparam amp0=1", "reset", f"save {probes}",
               f"echo \"timing {name}\"", TRAN[bench], "rusage time", ".endc"]
     deck = body + timing + lines[end + 1:]
-    cells = ".include " + os.path.abspath(os.path.join(folder, "cells.spice"))
-    deck = [cells if line.strip() == ".include cells.spice" else line for line in deck]
+    cells = [".include " + os.path.abspath(os.path.join(folder, "cells.spice"))]
+    if bench == "top":
+        # signoff supplies only the cells that the deck instantiates.
+        cells.append(".include " + os.path.abspath("spice/chm_reftap.spice"))
+    index = find(deck, ".include cells.spice")
+    deck = deck[:index] + cells + deck[index + 1:]
     work = os.path.join(folder, f"timing_{name}")
     os.makedirs(work, exist_ok=True)
     with open(os.path.join(work, ".spiceinit"), "w") as handle:
