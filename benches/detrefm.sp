@@ -44,7 +44,7 @@ xcb11o ph6 0 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
 xdeto vgo vgo rpo rno 0 pko refo ideto vdd 0 chm_peakdet
 
 * NEW PATH
-* The same arrangement with chm_reftapm and consharm's balance units.
+* The same arrangement with chm_reftapm, which carries its own balance units.
 vamp0 amp0 0 {amp0*vdd}
 vamp1 amp1 0 {amp1*vdd}
 xbiasm vdd 0 itailm vgm vrfm idetm chm_bias
@@ -53,18 +53,6 @@ xnewi q7 q0 q1 q3 q4 q5 vgm rpm rnm amp0 amp1 vdd 0 chm_reftapm
 xnewq q1 q2 q3 q5 q6 q7 vgm rqpm rqnm amp0 amp1 vdd 0 chm_reftapm
 xcfqpm rqpm 0 sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
 xcfqnm rqnm 0 sky130_fd_pr__cap_mim_m3_1 w=26.5 l=26.5
-xcb0m q0 0 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-xcb1m q0 0 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-xcb2m q0 0 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-xcb3m q2 0 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-xcb4m q2 0 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-xcb5m q2 0 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-xcb6m q4 0 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-xcb7m q4 0 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-xcb8m q4 0 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-xcb9m q6 0 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-xcb10m q6 0 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
-xcb11m q6 0 sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
 xdetm vgm vgm rpm rnm 0 pkm refm idetm vdd 0 chm_peakdet
 
 .control

@@ -25,6 +25,7 @@ xcpb1_3 pb rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpb1_4 pb rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpb1_5 pb rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpb1_6 pb rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcdpb1 pb vss sky130_fd_pr__cap_mim_m3_1 w=3.505 l=3.505 ; 3 units
 xcpc1_0 pc rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpc1_1 pc rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpc1_2 pc rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
@@ -45,9 +46,9 @@ xcpa2_1 pa2 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpa2_2 pa2 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpa2_3 pa2 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpa2_4 pa2 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xmnpb2 pb on2 pb2 vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=7 ad=2.03 as=2.03 pd=18.06 ps=18.06
-xmppb2 pb off2 pb2 vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=7 ad=6.09 as=6.09 pd=46.06 ps=46.06
-xmspb2 pb2 off2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=7 ad=1.015 as=1.015 pd=11.06 ps=11.06
+xmnpb2 pb on2 pb2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+xmppb2 pb off2 pb2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
+xmspb2 pb2 off2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=10 ad=1.45 as=1.45 pd=15.8 ps=15.8
 xcpb2_0 pb2 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpb2_1 pb2 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpb2_2 pb2 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
@@ -55,6 +56,7 @@ xcpb2_3 pb2 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpb2_4 pb2 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpb2_5 pb2 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpb2_6 pb2 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcdpb2 pb2 vss sky130_fd_pr__cap_mim_m3_1 w=3.505 l=3.505 ; 3 units
 xmnpc2 pc on2 pc2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
 xmppc2 pc off2 pc2 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9
 xmspc2 pc2 off2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=5 ad=0.725 as=0.725 pd=7.9 ps=7.9
@@ -78,9 +80,9 @@ xcpa3_6 pa3 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpa3_7 pa3 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpa3_8 pa3 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpa3_9 pa3 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xmnpb3 pb on3 pb3 vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=14 ad=4.06 as=4.06 pd=36.12 ps=36.12
-xmppb3 pb off3 pb3 vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=14 ad=12.18 as=12.18 pd=92.12 ps=92.12
-xmspb3 pb3 off3 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=14 ad=2.03 as=2.03 pd=22.12 ps=22.12
+xmnpb3 pb on3 pb3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmppb3 pb off3 pb3 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=20 ad=17.4 as=17.4 pd=131.6 ps=131.6
+xmspb3 pb3 off3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=20 ad=2.9 as=2.9 pd=31.6 ps=31.6
 xcpb3_0 pb3 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpb3_1 pb3 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpb3_2 pb3 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
@@ -95,6 +97,7 @@ xcpb3_10 pb3 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpb3_11 pb3 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpb3_12 pb3 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpb3_13 pb3 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcdpb3 pb3 vss sky130_fd_pr__cap_mim_m3_1 w=5.025 l=5.025 ; 6 units
 xmnpc3 pc on3 pc3 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
 xmppc3 pc off3 pc3 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
 xmspc3 pc3 off3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=10 ad=1.45 as=1.45 pd=15.8 ps=15.8
@@ -122,6 +125,7 @@ xcnb1_3 nb rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcnb1_4 nb rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcnb1_5 nb rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcnb1_6 nb rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcdnb1 nb vss sky130_fd_pr__cap_mim_m3_1 w=3.505 l=3.505 ; 3 units
 xcnc1_0 nc rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcnc1_1 nc rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcnc1_2 nc rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
@@ -137,9 +141,9 @@ xcna2_1 na2 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcna2_2 na2 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcna2_3 na2 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcna2_4 na2 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xmnnb2 nb on2 nb2 vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=7 ad=2.03 as=2.03 pd=18.06 ps=18.06
-xmpnb2 nb off2 nb2 vdd sky130_fd_pr__pfet_01v8 w=21 l=0.15 nf=7 ad=6.09 as=6.09 pd=46.06 ps=46.06
-xmsnb2 nb2 off2 vss vss sky130_fd_pr__nfet_01v8 w=3.5 l=0.15 nf=7 ad=1.015 as=1.015 pd=11.06 ps=11.06
+xmnnb2 nb on2 nb2 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
+xmpnb2 nb off2 nb2 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
+xmsnb2 nb2 off2 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=10 ad=1.45 as=1.45 pd=15.8 ps=15.8
 xcnb2_0 nb2 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcnb2_1 nb2 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcnb2_2 nb2 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
@@ -147,6 +151,7 @@ xcnb2_3 nb2 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcnb2_4 nb2 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcnb2_5 nb2 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcnb2_6 nb2 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcdnb2 nb2 vss sky130_fd_pr__cap_mim_m3_1 w=3.505 l=3.505 ; 3 units
 xmnnc2 nc on2 nc2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
 xmpnc2 nc off2 nc2 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9
 xmsnc2 nc2 off2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=5 ad=0.725 as=0.725 pd=7.9 ps=7.9
@@ -170,9 +175,9 @@ xcna3_6 na3 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcna3_7 na3 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcna3_8 na3 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcna3_9 na3 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xmnnb3 nb on3 nb3 vss sky130_fd_pr__nfet_01v8 w=14 l=0.15 nf=14 ad=4.06 as=4.06 pd=36.12 ps=36.12
-xmpnb3 nb off3 nb3 vdd sky130_fd_pr__pfet_01v8 w=42 l=0.15 nf=14 ad=12.18 as=12.18 pd=92.12 ps=92.12
-xmsnb3 nb3 off3 vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.15 nf=14 ad=2.03 as=2.03 pd=22.12 ps=22.12
+xmnnb3 nb on3 nb3 vss sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=20 ad=5.8 as=5.8 pd=51.6 ps=51.6
+xmpnb3 nb off3 nb3 vdd sky130_fd_pr__pfet_01v8 w=60 l=0.15 nf=20 ad=17.4 as=17.4 pd=131.6 ps=131.6
+xmsnb3 nb3 off3 vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=20 ad=2.9 as=2.9 pd=31.6 ps=31.6
 xcnb3_0 nb3 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcnb3_1 nb3 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcnb3_2 nb3 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
@@ -187,6 +192,7 @@ xcnb3_10 nb3 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcnb3_11 nb3 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcnb3_12 nb3 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcnb3_13 nb3 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcdnb3 nb3 vss sky130_fd_pr__cap_mim_m3_1 w=5.025 l=5.025 ; 6 units
 xmnnc3 nc on3 nc3 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
 xmpnc3 nc off3 nc3 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
 xmsnc3 nc3 off3 vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=10 ad=1.45 as=1.45 pd=15.8 ps=15.8
