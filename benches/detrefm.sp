@@ -21,8 +21,9 @@ rq6 s6 q6 50
 rq7 s7 q7 50
 
 * TODAY'S PATH
-* The I and Q taps, balance units and Q follower copies as in consharm. xbiaso and vamp0
-* open the two paths, where benches/detrefm.py cuts the deck to time each path alone.
+* The I and Q taps, balance units and Q follower copies as in consharm. D1's gates sit at
+* VG and both detectors are held. xbiaso and vamp0 open the two paths, where
+* benches/detrefm.py cuts the deck to time each path alone.
 xbiaso vdd 0 itailo vgo vrfo ideto chm_bias
 xmtdo itailo itailo 0 0 sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=4 ad=5.8 as=5.8 pd=42.32 ps=42.32
 xrefi ph7 ph0 ph1 ph3 ph4 ph5 vgo rpo rno 0 chm_reftap
