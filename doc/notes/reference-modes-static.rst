@@ -51,7 +51,7 @@ Sizes
   L = 0.15 um. From an ideal phase step the plate reaches 63 % in 24.5 ps (rise) and
   27.7 ps (fall) at tt, 37.2 and 36.5 ps at ss_cold and 18.5 and 20.8 ps at ff_hot, for a
   5-unit plate and a 20-unit plate alike. At 200 MHz that RC shifts a slice's fundamental
-  by 0.03 to 0.05 rad and its amplitude by under 0.1 %.
+  by 0.03 to 0.05 rad and its amplitude by about 0.1 %.
 - The b plate of each slice carries a balance MIM to vss (3 units, a 3.505 um square, on
   slices 1 and 2, and 6 units, a 5.025 um square, on slice 3), and its switch is sized for
   the b and balance units together. In the I and Q pair an odd phase drives one a and one c
@@ -173,8 +173,8 @@ Not simulated
 -------------
 
 - The whole IP at ss_cold and ff_hot.
-- Layout and extraction. The tap is a schematic, and the strips' and plates' wiring is an
-  estimate.
+- Layout and extraction. The tap is a schematic whose only wiring is 10 fF on rp, rn and
+  each enable, and the plates carry none.
 - Mismatch of the units and switches, and the supply crossings.
 - The calibration in each mode. The SAR, the chain and the .ac benches (loband, lodrift) run
   with chm_reftap. An .ac linearizes the transmission gates at the phases' mid-rail operating
