@@ -1,49 +1,46 @@
 .subckt chm_reftapm pa pb pc na nb nc vg rp rn amp0 amp1 vdd vss
 
 * MODE DECODE
-* amp 0: slice 1; amp 1: slices 1 and 2; amp 2 and 3: all three.
+* Slice 1 is half of chm_reftap's tap, slice 2 the other half and slice 3 a whole one.
+* amp 0 (50 mVpp) leaves slice 1 alone, amp 1 (100 mVpp) adds slice 2, and amp 2 and 3
+* (200 mVpp) add slice 3. An off slice's plates sit at vss and join the load.
 xnor2 amp0 amp1 vss vss vdd vdd off2 sky130_fd_sc_hd__nor2_1
 xinv2 off2 vss vss vdd vdd on2 sky130_fd_sc_hd__inv_1
 xinv3a amp1 vss vss vdd vdd off3 sky130_fd_sc_hd__inv_1
 xinv3b off3 vss vss vdd vdd on3 sky130_fd_sc_hd__inv_1
 
 * RP SLICE 1
-* Slice 1 is on in every mode. Its series gates are tied on so that its plates see the
-* same RC as the switched slices'.
-xmnpa1 pa vdd pa1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
-xmppa1 pa vss pa1 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9
-xcpa1_0 pa1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcpa1_1 pa1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcpa1_2 pa1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcpa1_3 pa1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcpa1_4 pa1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xmnpb1 pb vdd pb1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
-xmppb1 pb vss pb1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
-xcpb1_0 pb1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcpb1_1 pb1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcpb1_2 pb1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcpb1_3 pb1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcpb1_4 pb1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcpb1_5 pb1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcpb1_6 pb1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcdpb1 pb1 vss sky130_fd_pr__cap_mim_m3_1 w=3.505 l=3.505 ; 3 units
-xmnpc1 pc vdd pc1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
-xmppc1 pc vss pc1 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9
-xcpc1_0 pc1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcpc1_1 pc1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcpc1_2 pc1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcpc1_3 pc1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcpc1_4 pc1 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+* Slice 1 is on in every mode and has no switch. The switched slices' RC moves their
+* share of the fundamental by under 0.1 % against it, and the twelve MOS a tap that a
+* tied-on gate would add cost more simulation time than the match is worth.
+xcpa1_0 pa rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96 ; 8.96 fF, a 34th of chm_reftap's 5:7:5 at tt
+xcpa1_1 pa rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcpa1_2 pa rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcpa1_3 pa rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcpa1_4 pa rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcpb1_0 pb rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcpb1_1 pb rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcpb1_2 pb rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcpb1_3 pb rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcpb1_4 pb rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcpb1_5 pb rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcpb1_6 pb rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcdpb1 pb vss sky130_fd_pr__cap_mim_m3_1 w=3.505 l=3.505 ; 3 units
+xcpc1_0 pc rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcpc1_1 pc rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcpc1_2 pc rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcpc1_3 pc rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcpc1_4 pc rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 
 * RP SLICE 2
-* One switch finger per unit (n 1 um, p 3 um, shunt 0.5 um) gives every plate the same
-* RC, about 10 ps at tt, so the slices keep their ratio at the LO's harmonics.
+* One switch finger per unit gives every switched plate the same RC, 25 to 28 ps at tt
+* and 37 ps at ss_cold, so slices 2 and 3 keep their ratio at the LO and its harmonics.
 * The b plate carries a balance MIM to vss of the a and c plates' excess over it. In
 * the I and Q pair an odd phase drives one a and one c plate and an even phase one b
 * plate, so every phase then sees the same MIM and switch load in every mode.
-xmnpa2 pa on2 pa2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
-xmppa2 pa off2 pa2 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9
-xmspa2 pa2 off2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=5 ad=0.725 as=0.725 pd=7.9 ps=7.9
+xmnpa2 pa on2 pa2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9 ; 1 um a unit, carries the low rail
+xmppa2 pa off2 pa2 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9 ; 3 um a unit, carries the high rail at the p mobility
+xmspa2 pa2 off2 vss vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 nf=5 ad=0.725 as=0.725 pd=7.9 ps=7.9 ; 0.5 um a unit, holds an off plate against rp's swing
 xcpa2_0 pa2 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpa2_1 pa2 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpa2_2 pa2 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
@@ -116,30 +113,24 @@ xcpc3_8 pc3 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcpc3_9 pc3 rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 
 * RN SLICE 1
-xmnna1 na vdd na1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
-xmpna1 na vss na1 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9
-xcna1_0 na1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcna1_1 na1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcna1_2 na1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcna1_3 na1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcna1_4 na1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xmnnb1 nb vdd nb1 vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=10 ad=2.9 as=2.9 pd=25.8 ps=25.8
-xmpnb1 nb vss nb1 vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=10 ad=8.7 as=8.7 pd=65.8 ps=65.8
-xcnb1_0 nb1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcnb1_1 nb1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcnb1_2 nb1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcnb1_3 nb1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcnb1_4 nb1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcnb1_5 nb1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcnb1_6 nb1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcdnb1 nb1 vss sky130_fd_pr__cap_mim_m3_1 w=3.505 l=3.505 ; 3 units
-xmnnc1 nc vdd nc1 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
-xmpnc1 nc vss nc1 vdd sky130_fd_pr__pfet_01v8 w=15 l=0.15 nf=5 ad=4.35 as=4.35 pd=32.9 ps=32.9
-xcnc1_0 nc1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcnc1_1 nc1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcnc1_2 nc1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcnc1_3 nc1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
-xcnc1_4 nc1 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcna1_0 na rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcna1_1 na rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcna1_2 na rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcna1_3 na rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcna1_4 na rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcnb1_0 nb rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcnb1_1 nb rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcnb1_2 nb rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcnb1_3 nb rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcnb1_4 nb rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcnb1_5 nb rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcnb1_6 nb rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcdnb1 nb vss sky130_fd_pr__cap_mim_m3_1 w=3.505 l=3.505 ; 3 units
+xcnc1_0 nc rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcnc1_1 nc rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcnc1_2 nc rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcnc1_3 nc rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
+xcnc1_4 nc rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 
 * RN SLICE 2
 xmnna2 na on2 na2 vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=5 ad=1.45 as=1.45 pd=12.9 ps=12.9
@@ -217,10 +208,13 @@ xcnc3_8 nc3 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 xcnc3_9 nc3 rn sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
 
 * LOAD AND BIAS
-* The strips carry the units' perimeter-to-area ratio (1.0 um wide, 127.4 um long), so the
-* ratio holds at the cap corners. The node's MIM total matches chm_reftap's, so the followers
-* keep their share and Rb keeps the high-pass time constant.
-xclp0 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
+* A 1.96 um unit has the highest area for its perimeter at 8.96 fF, and a 1.0 um strip
+* about 127 um long has the same ratio of the two, so tap and load move alike at the cap
+* corners. Wider strips would need shorter lengths and more instances. The node's MIM
+* total is chm_reftap's (10.4 pF a side with the slices), so the followers keep their
+* share and Rb keeps the high-pass time constant. The strips are 0.3 um longer than the
+* exact match, which centres the 100 mVpp mode on chm_reftap over the corners.
+xclp0 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725 ; 298 fF, the units' perimeter share
 xclp1 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
 xclp2 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
 xclp3 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.0 l=127.725
