@@ -133,9 +133,8 @@ ff_hot   7.2 s            35.5 s           40.0 to 49.9 s
 
 The times move by about 20 % from run to run with the machine's load. Nearly all of the
 new pair's time goes to evaluating its 36 switch MOS and the decode cells of each tap at
-every time point, and in trials on a copy of the deck the MIM count cost little. With
-slice 1 behind a tied-on gate (twelve more MOS a tap, commit 6423424) the same deck gave
-44.0 s for the new pair at tt, so slice 1 was left without a switch.
+every time point, and in trials on a copy of the deck the MIM count cost little. A
+tied-on gate on slice 1 would add twelve MOS a tap and their time, so slice 1 has none.
 
 Whole IP
 --------
@@ -165,8 +164,9 @@ transient, and a whole-IP run such as the chain can be expected to grow by about
 
 In the whole IP the new tap's HD3 lies 2.3 dB (100 mVpp) and 3.9 dB (200 mVpp) above
 chm_reftap's -60.6 dBc, where the tap-alone bench shows 0.0 and 0.9 dB. chm_reftap gains
-about 5 dB there over the tap-alone bench, and the switched plates keep less of that gain.
-The cause has not been traced. The 200 mVpp mode therefore misses the 3 dB allowance in the
+about 5 dB there over the tap-alone bench. The 50 mVpp mode, which has no switch in its
+path, keeps the whole gain, and each switched slice that is on gives part of it back. The
+cause has not been traced. The 200 mVpp mode therefore misses the 3 dB allowance in the
 whole IP at tt, while it meets it in the tap-alone bench at every corner.
 
 Not simulated
