@@ -11,7 +11,7 @@ xinv3b off3 vss vss vdd vdd on3 sky130_fd_sc_hd__inv_1
 
 * RP SLICE 1
 * Slice 1 is on in every mode and has no switch. The switched slices' RC moves their
-* share of the fundamental by under 0.1 % against it, and the twelve MOS a tap that a
+* share of the fundamental by about 0.1 % against it, and the twelve MOS a tap that a
 * tied-on gate would add cost more simulation time than the match is worth.
 xcpa1_0 pa rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96 ; 8.96 fF, a 34th of chm_reftap's 5:7:5 at tt
 xcpa1_1 pa rp sky130_fd_pr__cap_mim_m3_1 w=1.96 l=1.96
