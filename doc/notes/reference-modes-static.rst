@@ -165,8 +165,10 @@ transient, and a whole-IP run such as the chain can be expected to grow by about
 In the whole IP the new tap's HD3 lies 2.3 dB (100 mVpp) and 3.9 dB (200 mVpp) above
 chm_reftap's -60.6 dBc, where the tap-alone bench shows 0.0 and 0.9 dB. chm_reftap gains
 about 5 dB there over the tap-alone bench. The 50 mVpp mode, which has no switch in its
-path, keeps the whole gain, and each switched slice that is on gives part of it back. The
-cause has not been traced. The 200 mVpp mode therefore misses the 3 dB allowance in the
+path, keeps the whole gain, and each switched slice that is on gives part of it back. With
+slice 1 behind a tied-on gate, so that every slice has the same RC (commit 97aa418, same
+command), HD3 was -60.3, -58.0 and -56.5 dBc in the three modes, so the RC step between
+slice 1 and the others is not the cause. The cause has not been traced. The 200 mVpp mode therefore misses the 3 dB allowance in the
 whole IP at tt, while it meets it in the tap-alone bench at every corner.
 
 Not simulated
