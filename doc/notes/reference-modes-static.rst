@@ -50,7 +50,8 @@ Sizes
 - Each switch has one finger per unit: NMOS 1 um, PMOS 3 um and shunt 0.5 um, all at
   L = 0.15 um. From an ideal phase step the plate reaches 63 % in 24.5 ps (rise) and
   27.7 ps (fall) at tt, 37.2 and 36.5 ps at ss_cold and 18.5 and 20.8 ps at ff_hot, for a
-  5-unit plate and a 20-unit plate alike. At 200 MHz that RC shifts a slice's fundamental
+  5-unit plate and a 20-unit plate alike. These come from a one-off step deck on the kit's
+  models that is not among the benches, so they have no signoff run. At 200 MHz that RC shifts a slice's fundamental
   by 0.03 to 0.05 rad and its amplitude by about 0.1 %.
 - The b plate of each slice carries a balance MIM to vss (3 units, a 3.505 um square, on
   slices 1 and 2, and 6 units, a 5.025 um square, on slice 3), and its switch is sized for
