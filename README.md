@@ -39,13 +39,14 @@ b103f38. The level budget for 100 to 500 MHz (doc/notes/lo-level-budget.rst) sho
 top band needs three poles, D1 at half its area and a level control that loses nothing at
 its top code.
 
-The two blocks that do this are designed and simulated from their schematics, but are not
-yet in the product, whose drawn core still holds today's path:
+The blocks that do this, and the reference's modes, are designed and simulated from their
+schematics, but are not yet in the product, whose drawn core still holds today's path:
 
 | Block | What it is | Record |
 |---|---|---|
 | chm_level | the interpolator with a 7-bit level ladder in its arms, so its output resistance and its top-code level are today's | `make level`, doc/notes/level-control.rst |
 | chm_lofilt | three poles with unit MIM banks switched by band[1:0] | `make lofilt`, doc/notes/lo-filter-bands.rst |
+| chm_reftapm | the reference tap in three slices, switched by amp[1:0] for 50, 100 and 200 mVpp with the node's capacitance kept | `make detrefm`, doc/notes/reference-modes-static.rst |
 
 Together, into the quad and D1 at half area (`make lopath` on commit 7403152, schematic, no
 mismatch), they calibrate 100 mVpp from 100 to 500 MHz at every corner and both supply
