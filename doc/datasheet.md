@@ -251,7 +251,9 @@ Each item but the last is also a row of signoff/pending, which CI prints.
   100 mVpp (30 samples at tt). The spreads of the 50 and 200 mVpp modes are not recorded,
   because the modes are not built.
 - LO band and modes. One band of about 52.5 to 237.5 MHz at every corner, and one level of
-  100 mVpp. The level budget for 100 to 500 MHz is in doc/notes/lo-level-budget.rst.
+  100 mVpp. The level ladder (chm_level), the banded filter (chm_lofilt) and the switched
+  reference tap (chm_reftapm) that give 100 to 500 MHz and the 50 and 200 mVpp modes are
+  designed from their schematics but not yet in the product (see LO band above).
 - LO filter. The attenuator's output resistance is not small against R2, so pole 2 moves
   with the code and LO HD7 at the gates rises to -46.0 dBc at code 63 at ff_hot and
   -45.7 dBc with ss transistors and low passives, within the design's -45 dBc but with
