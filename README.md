@@ -105,57 +105,61 @@ schematic. Its area is 63,374 um2 (chm_core.area_um2).
 
 The datasheet (doc/datasheet.md) gives every row with its typical and worst figure, the
 calibration sequence, the LO band, power, area and the model's curves. Figures from `.ci/run`
-on a clean clone of commit 9e1a150 (2026-12-23), which runs
-`signoff run` on both configurations. The chain, iip3 and hrr50 simulate the drawn core
-extracted (capacitance only) with every other block from its schematic and the SAR in the
-loop. The model rows come from the Python model, which simulates the same netlists. The
-worst corner is given, over tt, ss_cold and ff_hot unless the row names one.
+on a clean clone of commit 1c198ec (2026-12-23), which runs
+`signoff run` on both configurations. The chain, iip3, hrr50 and calamp simulate the drawn
+core extracted (capacitance only) with every other block from its schematic and the SAR in
+the loop. The model rows come from the Python model, which simulates the same netlists. The
+lofilt rows simulate the banded filter from its schematic, outside the product. The worst
+corner is given, over tt, ss_cold and ff_hot unless the row names one.
 
 | Row | Limit | Figure | From | Worst at | Status |
 |---|---|---|---|---|---|
-| main_tt: lowest of HRR3, HRR5, HRR7, calibrated | at least 30 dB | 58.6 dB | extracted core | tt | met |
-| hrr: the same at every corner | at least 30 dB | 52.4 dB (58.6 at tt, 55.2 at ff_hot) | extracted core | ss_cold | met |
-| hrr_mismatch: the same over 30 samples a corner | at least 28 dB | 49.3 dB | model | ff_hot, sample 29 | met |
-| gain at the calibrated amplitude | at least -4 dB | 3.2 dB (5.8 at tt, 7.8 at ss_cold) | extracted core | ff_hot | met |
+| main_tt: lowest of HRR3, HRR5, HRR7, calibrated | at least 30 dB | 58.4 dB | extracted core | tt | met |
+| hrr: the same at every corner | at least 30 dB | 52.7 dB (58.4 at tt, 55.2 at ff_hot) | extracted core | ss_cold | met |
+| hrr_mismatch: the same over 30 samples a corner | at least 28 dB | 45.8 dB | model | ss_cold, sample 10 | met |
+| gain at the calibrated amplitude | at least -4 dB | 3.2 dB (5.5 at tt, 7.5 at ss_cold) | extracted core | ff_hot | met |
 | gain_model: the model's gain beside it | at least -4 dB | 3.1 dB (5.8 at tt, 8.6 at ss_cold) | model | ff_hot | met |
-| lo_amp: calibrated LO at the gates | 85 to 115 mVpp | 97.7 to 103.2 mVpp | extracted core | tt | met |
-| lo_amp_ff_low_supply: ff, 1.71 V, 85 C | 85 to 115 mVpp | 92.9 mVpp | extracted core | | met |
-| lo_amp_ss_high_supply: ss, 1.89 V, -40 C | 85 to 115 mVpp | 108.0 mVpp | extracted core | | met |
+| lo_amp: calibrated LO at the gates | 85 to 115 mVpp | 94.0 to 102.6 mVpp (100.1 at tt) | extracted core | ss_cold | met |
+| lo_amp_ff_low_supply: ff, 1.71 V, 85 C | 85 to 115 mVpp | 95.4 mVpp | extracted core, calamp | | met |
+| lo_amp_ss_high_supply: ss, 1.89 V, -40 C | 85 to 115 mVpp | 107.7 mVpp | extracted core, calamp | | met |
 | nf: DSB noise figure, an estimate from .noise | at most 26 dB | 23.6 dB | model | tt | met |
 | power: supply plus phase inputs | at most 8 mW | 5.42 mW | extracted core | tt | met |
 | startup: settling after the supply ramp | at most 10 us | 8.2 us | schematic bias, extracted core | ss_cold | met |
+| startup_reached: from a ramp and from zero current | 1 | 1 at every corner | schematic bias, extracted core | | met |
+| lo_absent_sat, lo_absent_done: LO stopped, planted offset of either sign | 1 | 1 and 1 at every corner | extracted core | | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | | met |
-| agree: model against the chain on HRR3 at 70 MHz, code 3 | at most 3 dB | 2.38 dB (1.27 at tt, 0.56 at ff_hot) | model and extracted core | ss_cold | met |
-| agree_vov0: the model's HRR3 there with Vov0 moved by 10 mV | at most 3 dB | 2.64 dB (2.28 at tt, 1.83 at ss_cold) | model | ff_hot | met |
-| agree_floor: the chain's HRR3 there against its floor | at least 20 dB | 28.7 dB (31.7 at tt, 34.0 at ff_hot) | extracted core | ss_cold | met |
-| flow_slack_slow, flow_slack_fast: SAR routed, 5 % derate | at least 0 ns | 1.017 ns slow, 0.195 ns fast (both hold) | OpenROAD flow | | met |
+| agree: model against the chain on HRR3 at 70 MHz, code 3 | at most 3 dB | 2.65 dB (1.74 at tt, 1.21 at ff_hot) | model and extracted core | ss_cold | met |
+| agree_vov0: the model's HRR3 there with Vov0 moved by 10 mV | at most 3 dB | 2.17 dB (1.91 at tt, 1.56 at ss_cold) | model | ff_hot | met |
+| agree_floor: the chain's HRR3 there against its floor | at least 20 dB | 28.4 dB (31.4 at tt, 33.7 at ff_hot) | extracted core | ss_cold | met |
+| flow_slack_slow, flow_slack_fast: SAR routed, 5 % derate | at least 0 ns | 1.015 ns slow, 0.205 ns fast (both hold) | OpenROAD flow | | met |
 | flow_violations: routing DRC and antenna | 0 | 0 | OpenROAD flow | | met |
+| lofilt_level: level at a band's top, full scale | at least 119 mVpp | 129.8 mVpp (180.1 at tt, 246.5 at ff_hot) | chm_lofilt, schematic | ss_cold | met |
+| lofilt_hd7: LO HD7 at a band's bottom | at most -45 dBc | -46.7 dBc (-49.6 at tt, -52.2 at ss_cold) | chm_lofilt, schematic | ff_hot | met |
 | iip3 (stretch) | at least 0 dBm | -12.4 dBm | extracted core | tt | missed |
-| hrr3_50mvpp (stretch) | at least 40 dB | at least 60.6 dB at 45.5 mVpp (code 50), a bound | extracted core | tt | met |
-| lo_hd of consharm_core: worst LO HD3, HD5, HD7 at codes 0, 32, 63 | at most -45 dBc | -45.9 dBc | extracted core | ff_hot, code 63 | met |
+| hrr3_50mvpp (stretch) | at least 40 dB | at least 60.7 dB at 45.6 mVpp (code 50), a bound | extracted core | tt | met |
+| lo_hd of consharm_core: worst LO HD3, HD5, HD7 at codes 0, 32, 63 | at most -45 dBc | -45.9 dBc (-47.6 at tt, -48.8 at ss_cold) | extracted core | ff_hot | met |
 
-The table's chain figures were taken before the comparator's input swap. With the two-pass
-calibration, `signoff sim signoff/consharm.toml chain --corner tt --at vdd=1.8` on commit
-777d519 (extracted core, second pass over four bits) gave lo_amp 100.1 mVpp at code 13,
-HRR3, HRR5 and HRR7 of 60.9, 71.6 and 58.4 dB (none floor-bound), gain 5.50 dB and power
-5.42 mW. The rows lo_absent_sat and lo_absent_done (static phases, a planted comparator
-offset of either sign) were met at tt, ss_cold and ff_hot on that commit. The reported rows
-hrr3_model and hrr3_chain print the model's eq. 14 HRR3 beside the chain's at every corner.
+The chain's HRR3, HRR5 and HRR7 at tt are 60.4, 70.7 and 58.4 dB, and none is floor-bound.
+The reported rows hrr3_model and hrr3_chain print the model's eq. 14 HRR3 beside the
+chain's: 51.8, 48.1 and 53.0 dB against 60.4, 52.7 and 63.7 dB at tt, ss_cold and ff_hot.
+Every planted fault was caught (fault_transconductor_width, fault_startup_gate,
+fault_sar_keep_bit and fault_band_bit, and the core's C2 array fault in consharm_core).
 
-The chain prints the highest non-tone IF bin below 25 MHz as floor_db (-75.8 to -81.2 dBc
+The chain prints the highest non-tone IF bin below 25 MHz as floor_db (-78.6 to -83.3 dBc
 over the corners) and flags every HRR figure within 6 dB of it as a bound. No calibrated
-hrr_min figure is a bound. hrr50's HRR3 of 60.6 dB lies within 6 dB of its -62.6 dBc floor,
+hrr_min figure is a bound. hrr50's HRR3 of 60.7 dB lies within 6 dB of its -62.7 dBc floor,
 because that bench runs without a reset and its detector is still settling, so it is a
 lower bound.
 
-The SAR lands on code 12 at tt, 5 at ss_cold and 22 at ff_hot (22 and 5 at the two supply
+The SAR lands on code 13 at tt, 6 at ss_cold and 22 at ff_hot (21 and 5 at the two supply
 crossings), with done high and cal_sat low in every run. Before calibration (code 32) the
-lowest HRR is 54.5 to 57.7 dB and the gate amplitude 47.5 to 81.4 mVpp. The RF roll-off from
+lowest HRR is 54.5 to 57.8 dB and the gate amplitude 47.5 to 81.4 mVpp. The RF roll-off from
 205 to 1420 MHz at the quad's source nodes is -9.0 to -10.5 dB, and every HRR7 figure
 includes it. Over the 30 model samples at tt the NF runs from 22.7 to 24.5 dB and the gain
 from 5.2 to 6.4 dB. The model's nominal NF of 23.6 dB is 0.6 dB over the plan's 23 dB
-budget. The model's gain at the calibrated code (row gain_model) lies within 0.8 dB of the
-chain's at every corner, and within 0.3 to 0.5 dB at the agreement point. The list of open
+budget. The model's gain at the calibrated code (row gain_model) lies within 0.3 dB of the
+chain's at tt and ff_hot and 1.1 dB above it at ss_cold, and within 0.3 to 0.5 dB at the
+agreement point. The list of open
 items is signoff/pending, which CI prints.
 
 ## LO band and recalibration
@@ -186,12 +190,25 @@ make test    # what CI runs: builds the SAR, runs pytest, then signoff run, then
 ```
 
 `.ci/run` installs the Python packages (numpy, pytest, gdstk), checks the tools and calls
-`make test`, which runs `signoff run` on signoff/consharm.toml and then on
-signoff/consharm_core.toml. The whole of `.ci/run` took 19.9 minutes on an 8-core machine
-on commit b103f38, when the five chain transients took 7 to 8 minutes of one thread each.
-The two-pass calibration runs the chain to 2.96 us, and one tt chain took 34 minutes of one
-thread on a loaded machine (commit 777d519), so the chain carries a 90-minute limit and the
-chains now set CI's time past the 30 minutes it aims at.
+`make test`, which runs `signoff run` on signoff/consharm.toml and, beside it, on
+signoff/consharm_core.toml, whose log is printed after the first. The whole of `.ci/run`
+took 27.2 minutes on an 8-core machine on commit 1c198ec. The three corner chains set that
+time, and each one runs at a 20 ps step to 2.96 us. The budget, from that run and from
+single runs at tt on a machine with two or three other simulations beside them (commit
+f46c46a for the chain and the other benches, 4b54ceb for calamp, 7403152 for lofilt):
+
+| Part | One run | In CI |
+|---|---|---|
+| pip, build, pytest (80 tests) | | 1.5 min |
+| chain, three corners | 15.3 min alone | about 18 min each, in parallel |
+| calamp, two supply crossings | 10.6 min | about 10 min each, started once the model's runs are done |
+| model, 31 runs a corner | 3.6 min at tt | the first 15 minutes, beside the chains |
+| agree, iip3, hrr50, startup, lo_absent, lofilt | 4.0, 2.9, 1.9, 1.3, 0.6 and 0.2 min | beside the chains |
+| faults (four) | | 2.0 min |
+| consharm_core: DRC, LVS, extraction, corehd, its fault | 2.4 min for corehd | 4.3 min, beside the rest |
+
+The spec group took 1425 s of the 27.2 minutes. The chain carries a 90-minute time-out for
+a machine with other work on it.
 
 Longer records are make targets whose results are in doc/review_runs.rst: `make crossings`
 (each block's shortest bench at slow and cold, fast and hot at 1.71 V, and passives against
