@@ -86,41 +86,41 @@ worst over the corners, and where the figure comes from. The corners are tt, ss_
 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and
 capacitors low). "Extracted" means that chm_core is simulated from its extracted layout
 (capacitance only) with every other block from its schematic and the SAR in the loop.
-Every figure below comes from `.ci/run` on a clean clone of commit 9e1a150 unless its
+Every figure below comes from `.ci/run` on a clean clone of commit 1c198ec unless its
 row names another run.
 
 | Row | Limit | Typical | Worst (corner) | From |
 |---|---|---|---|---|
-| Lowest of HRR3, HRR5, HRR7, calibrated (main_tt, hrr) | at least 30 dB | 58.6 dB | 52.4 dB (ss_cold) | extracted |
-| HRR3 / HRR5 / HRR7, calibrated | | 60.1 / 71.6 / 58.6 dB | 52.4 (ss_cold) / 71.0 (ss_cold) / 55.2 dB (ff_hot) | extracted |
-| Lowest HRR over 30 mismatch samples a corner (hrr_mismatch) | at least 28 dB | 49.3 dB (tt) | 49.3 dB (ff_hot, sample 29) | model |
-| Conversion gain at the calibrated amplitude (gain) | at least -4 dB | 5.8 dB | 3.2 dB (ff_hot) | extracted |
+| Lowest of HRR3, HRR5, HRR7, calibrated (main_tt, hrr) | at least 30 dB | 58.4 dB | 52.7 dB (ss_cold) | extracted |
+| HRR3 / HRR5 / HRR7, calibrated | | 60.4 / 70.7 / 58.4 dB | 52.7 (ss_cold) / 70.1 (ss_cold) / 55.2 dB (ff_hot) | extracted |
+| Lowest HRR over 30 mismatch samples a corner (hrr_mismatch) | at least 28 dB | | 45.8 dB (ss_cold, sample 10) | model |
+| Conversion gain at the calibrated amplitude (gain) | at least -4 dB | 5.5 dB | 3.2 dB (ff_hot) | extracted |
 | Conversion gain, model, beside the chain's (gain_model) | at least -4 dB | 5.8 dB | 3.1 dB (ff_hot) | model |
-| Calibrated LO amplitude at the gates (lo_amp) | 85 to 115 mVpp | 103.2 mVpp | 97.7 to 103.2 mVpp | extracted |
-| The same at ff, 1.71 V, 85 C and at ss, 1.89 V, -40 C | 85 to 115 mVpp | | 92.9 and 108.0 mVpp | extracted |
+| Calibrated LO amplitude at the gates (lo_amp) | 85 to 115 mVpp | 100.1 mVpp | 94.0 to 102.6 mVpp | extracted |
+| The same at ff, 1.71 V, 85 C and at ss, 1.89 V, -40 C | 85 to 115 mVpp | | 95.4 and 107.7 mVpp | extracted, calibration without RF tones |
 | DSB NF, 5 MHz IF, 50 ohm source (nf), an estimate from .noise | at most 26 dB | 23.6 dB | | model |
 | Total power, supply and phase inputs (power) | at most 8 mW | 5.42 mW | | extracted |
 | Bias start-up to 5 % of the tail current (startup) | at most 10 us | 6.5 us | 8.2 us (ss_cold) | schematic bias, extracted core |
-| Model against transistors on HRR3 (agree) | at most 3 dB | 1.27 dB | 2.38 dB (ss_cold) | model and extracted |
+| Model against transistors on HRR3 (agree) | at most 3 dB | 1.74 dB | 2.65 dB (ss_cold) | model and extracted |
 | SAR bench failures, unknown outputs after reset (logic) | 0 | 0 | | RTL in Icarus |
-| SAR routed, worst slack at the slow / fast Liberty corner | at least 0 ns | | 1.017 / 0.195 ns (hold) | OpenROAD flow |
+| SAR routed, worst slack at the slow / fast Liberty corner | at least 0 ns | | 1.015 / 0.205 ns (hold) | OpenROAD flow |
 | SAR routed, routing DRC and antenna violations | 0 | 0 | | OpenROAD flow |
 | IIP3 (stretch) | at least 0 dBm | -12.4 dBm | | extracted |
-| HRR3 at 50 mVpp (stretch) | at least 40 dB | at least 60.6 dB at 45.5 mVpp | | extracted |
-| LO HD3, HD5, HD7 at the gates, codes 0, 32 and 63 (consharm_core) | at most -45 dBc | | -45.9 dBc (ff_hot, code 63) | extracted core alone |
+| HRR3 at 50 mVpp (stretch) | at least 40 dB | at least 60.7 dB at 45.6 mVpp | | extracted |
+| LO HD3, HD5, HD7 at the gates, codes 0, 32 and 63 (consharm_core) | at most -45 dBc | -47.6 dBc | -45.9 dBc (ff_hot) | extracted core alone |
 
-Before calibration, at the reset code 32, the lowest HRR is 54.5 to 57.7 dB and the gate
+Before calibration, at the reset code 32, the lowest HRR is 54.5 to 57.8 dB and the gate
 amplitude 47.5 to 81.4 mVpp. The RF roll-off from 205 to 1420 MHz at the quad's source nodes
 is -9.0 to -10.5 dB, and every HRR7 figure includes it. The chain flags any HRR figure that
-lies within 6 dB of its analysis floor (the highest non-tone IF bin below 25 MHz, -75.8 to
--81.2 dBc) as a bound. No calibrated figure of the rows is one. The HRR3 at 50 mVpp is, so it
+lies within 6 dB of its analysis floor (the highest non-tone IF bin below 25 MHz, -78.6 to
+-83.3 dBc) as a bound. No calibrated figure of the rows is one. The HRR3 at 50 mVpp is, so it
 is given as a lower bound.
 
 The model and the chain are compared where the quad's own HRR3 dominates, at 70 MHz with the
 attenuator held at code 3 (460 to 630 mVpp at the gates, HRR3 of 20 to 23 dB). At 100 mVpp
 the quad's third-order coefficient crosses zero and the comparison would be ill-conditioned.
-Moving the quad's Vov0 by 10 mV either way moves the model's HRR3 there by at most 2.6 dB
-(row agree_vov0), and the chain's HRR3 there lies 28.7 to 34.0 dB above its analysis floor
+Moving the quad's Vov0 by 10 mV either way moves the model's HRR3 there by at most 2.2 dB
+(row agree_vov0), and the chain's HRR3 there lies 28.4 to 33.7 dB above its analysis floor
 (row agree_floor).
 
 ## Calibration
