@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all build sar interp gmid layout layout-png logic sim test pytest signoff pending \
-        detref detrefm lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel lofilt level lopath \
+        detref detrefm lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel lofilt level lopath uhf \
         chain-crossings crossings cal-mismatch compression datasheet flow clean
 
 all: build
@@ -177,3 +177,6 @@ lopath:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) lopath --corner $$corner || exit 1; done
 	$(SIGNOFF) sim $(CONFIG) lopath --corner ff_hot --at vdd=1.71
 	$(SIGNOFF) sim $(CONFIG) lopath --corner ss_cold --at vdd=1.89
+
+uhf:
+	$(SIGNOFF) sim $(CONFIG) uhf --corner tt

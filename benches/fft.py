@@ -16,6 +16,7 @@ WINDOWS = {
     "hrr50": {"cal": (0.1e-6, 0.4e-6)},
     "iip3": {"cal": (0.1e-6, 0.5e-6)},
     "hrrheld": {"cal": (0.2e-6, 0.4e-6)},
+    "uhf": {"cal": (0.3e-6, 0.2e-6)},
 }
 HARMONIC_IF_HZ = {3: 10e6, 5: 15e6, 7: 20e6}
 DESIRED_IF_HZ = 5e6
@@ -23,6 +24,9 @@ FLOOR_LIMIT_HZ = 25e6
 FLOOR_WIDE_LIMIT_HZ = 50e6
 BOUND_MARGIN_DB = 6.0
 RF_HZ = {1: 205e6, 3: 610e6, 5: 1015e6, 7: 1420e6}
+# The top band's bench runs the LO at 450 MHz with the same IF tones.
+UHF_LO_HZ = 450e6
+UHF_RF_HZ = {1: 455e6, 3: 1360e6, 5: 2265e6, 7: 3170e6}
 COLUMNS = ("time", "ifd", "lod", "rfd", "xd")
 
 
@@ -83,7 +87,7 @@ def db(ratio):
     return 20.0 * math.log10(ratio)
 
 
-def window_figures(waves, start, length):
+def window_figures(waves, start, length, lo_hz=LO_HZ, rf_hz=RF_HZ):
     time = waves["time"]
     if_spectrum, resolution = spectrum(time, waves["ifd"], start, length)
     lo_spectrum, _ = spectrum(time, waves["lod"], start, length)
@@ -95,12 +99,12 @@ def window_figures(waves, start, length):
     for order, frequency in HARMONIC_IF_HZ.items():
         figures[f"hrr{order}_db"] = db(desired / tone(if_spectrum, resolution, frequency))
     figures["hrr_min_db"] = min(figures[f"hrr{order}_db"] for order in HARMONIC_IF_HZ)
-    figures["gain_db"] = db(desired / tone(rf_spectrum, resolution, RF_HZ[1]))
-    figures["lo_amp_mvpp"] = 2e3 * tone(lo_spectrum, resolution, LO_HZ)
+    figures["gain_db"] = db(desired / tone(rf_spectrum, resolution, rf_hz[1]))
+    figures["lo_amp_mvpp"] = 2e3 * tone(lo_spectrum, resolution, lo_hz)
     # The quad's source nodes carry the pair's current into 1/gm of the quad, so
     # their response against the RF input is the roll-off that the HRR7 tone sees.
-    rf_ratio = tone(rf_spectrum, resolution, RF_HZ[7]) / tone(rf_spectrum, resolution, RF_HZ[1])
-    source_ratio = tone(source_spectrum, resolution, RF_HZ[7]) / tone(source_spectrum, resolution, RF_HZ[1])
+    rf_ratio = tone(rf_spectrum, resolution, rf_hz[7]) / tone(rf_spectrum, resolution, rf_hz[1])
+    source_ratio = tone(source_spectrum, resolution, rf_hz[7]) / tone(source_spectrum, resolution, rf_hz[1])
     figures["rf_rolloff_db"] = db(source_ratio / rf_ratio)
 
     tone_bins = {int(round(f / resolution)) for f in [DESIRED_IF_HZ, *HARMONIC_IF_HZ.values()]}
@@ -167,9 +171,10 @@ def main(argv):
             figures = iip3_figures(waves, *WINDOWS[bench]["cal"], tone_dbm=-20.0)
         else:
             figures = {}
+            plan = {"lo_hz": UHF_LO_HZ, "rf_hz": UHF_RF_HZ} if bench == "uhf" else {}
             for label, (start, length) in WINDOWS[bench].items():
                 suffix = "" if label == "cal" else "_uncal"
-                for name, value in window_figures(waves, start, length).items():
+                for name, value in window_figures(waves, start, length, **plan).items():
                     stem, unit = name.rsplit("_", 1)
                     figures[f"{stem}{suffix}_{unit}"] = value
             for name in [name for name in figures if name.endswith("_bound") and figures[name]]:

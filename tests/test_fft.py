@@ -53,6 +53,23 @@ def test_known_answer(tmp_path):
     assert figures["noise_floor_db"] < -100
 
 
+def test_uhf_known_answer(tmp_path):
+    # The top band's bench reads the LO at 450 MHz and the roll-off at 3170 MHz.
+    desired, rf = 0.01, 0.02
+    ifd = tones([(5e6, desired)] + [(fft.HARMONIC_IF_HZ[n], desired * 10 ** (-hrr / 20))
+                                    for n, hrr in ((3, 33.0), (5, 44.0), (7, 36.0))])
+    write_waves(os.path.join(tmp_path, "uhf.dat"), ifd, tones([(450e6, 0.05), (200e6, 0.02)]),
+                tones([(455e6, rf), (3170e6, rf * 0.9)]),
+                tones([(455e6, 0.3 * rf), (3170e6, 0.3 * rf * 0.9 * 0.25)]), stop=0.6e-6, step=4e-12)
+    code, figures, _ = run(tmp_path, "uhf")
+    assert code == 0
+    assert figures["hrr3_db"] == pytest.approx(33.0, abs=0.05)
+    assert figures["hrr5_db"] == pytest.approx(44.0, abs=0.05)
+    assert figures["hrr7_db"] == pytest.approx(36.0, abs=0.05)
+    assert figures["lo_amp_mvpp"] == pytest.approx(100.0, rel=1e-3)
+    assert figures["rf_rolloff_db"] == pytest.approx(20 * math.log10(0.25), abs=0.05)
+
+
 def test_weaker_harmonic_gives_positive_rejection(tmp_path):
     chain_case(tmp_path, {3: -6.0, 5: 30.0, 7: 30.0})
     _, figures, _ = run(tmp_path)
