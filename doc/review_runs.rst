@@ -309,3 +309,9 @@ and lofilt_hd7, and the planted fault fault_band_bit (one group of the pole 2 ba
 by the wrong band enable) takes the level at band 2's top at ss_cold to 108.9 mVpp, under
 the row's 119 mVpp (``signoff sim signoff/consharm.toml lofilt --corner ss_cold`` on a copy
 with the patch applied, commit d9c039a).
+
+``signoff sim signoff/consharm.toml uhf --corner tt`` on commit 6198d7a runs chm_level at
+code 61, chm_lofilt in band 3 and the I mixer at 450 MHz with four -30 dBm tones (schematic,
+9 ps step, window 0.3 to 0.5 us): HRR3 58.6 dB, HRR5 68.7 dB and HRR7 69.3 dB, the last two
+within 6 dB of the -72.8 dBc floor and so bounds, 101.0 mVpp at the gates, gain 4.36 dB and
+an RF roll-off of -12.3 dB from 455 to 3170 MHz at the quad's sources.

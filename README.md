@@ -60,7 +60,11 @@ crossings with three codes to spare:
 | 3 | 328 to 500 | 573 / 600 / 600 | 370.5 |
 
 50 mVpp calibrates over every band too, but its steps reach 0.76 dB at ff_hot, against
-0.5 dB (doc/notes/lo-path-bands.rst).
+0.5 dB (doc/notes/lo-path-bands.rst). At 450 MHz in band 3, at the code that lopath gives
+for 100 mVpp at tt (61), the same blocks with the I mixer and tones at fLO + 5, 3 fLO + 10,
+5 fLO + 15 and 7 fLO + 20 MHz give HRR3, HRR5 and HRR7 of 58.6, 68.7 and 69.3 dB (the last
+two are bounds, within 6 dB of the -72.8 dBc floor) and 101.0 mVpp at the gates (`uhf` at
+tt on commit 6198d7a, schematic, rows uhf_hrr and uhf_level).
 
 ## Block diagram
 
