@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all build sar interp gmid layout layout-png logic sim test pytest signoff pending \
-        detref detrefm lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel lofilt level lopath uhf \
+        detref detrefm lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel lofilt level lopath uhf band-corners \
         chain-crossings crossings cal-mismatch compression datasheet flow clean
 
 all: build
@@ -180,3 +180,6 @@ lopath:
 
 uhf:
 	$(SIGNOFF) sim $(CONFIG) uhf --corner tt
+
+band-corners:
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) bandcorners --corner $$corner || exit 1; done
