@@ -1,20 +1,24 @@
 #!/usr/bin/env python3
-"""Transient run times of the level ladder against today's interpolator, for benches/level.sp."""
+"""Transient run times of the level ladder against today's interpolator, for benches/level.sp and level8.sp."""
 import os
 import re
 import sys
 
 PHASES = " ".join(f"ph{p}" for p in range(8))
-BLOCKS = {
-    "ladder": ("spice/chm_level.spice",
-               f"xlevel {PHASES} {' '.join(['vdd'] * 7)} lip lin lqp lqn vdd 0 chm_level"),
-    "today": ("spice/chm_interp.spice", f"xtoday {PHASES} lip lin lqp lqn 0 chm_interp"),
-}
+BLOCKS = ("ladder", "today")
+
+
+def blocks(bits):
+    ladder = "chm_level" if bits == 7 else f"chm_level{bits}"
+    return {
+        "ladder": (f"spice/{ladder}.spice", f"xlevel {PHASES} {' '.join(['vdd'] * bits)} lip lin lqp lqn vdd 0 {ladder}"),
+        "today": ("spice/chm_interp.spice", f"xtoday {PHASES} lip lin lqp lqn 0 chm_interp"),
+    }
 TIME = re.compile(r"^Transient analysis time = ([0-9.eE+-]+)")
 MARK = re.compile(r"^runtime (\w+) (start|end)$")
 
 
-def write_decks(root):
+def write_decks(root, bits):
     """Each block alone behind the run's own models, top code, 2 kohm differential loads."""
     with open("run.sp") as handle:
         header = []
@@ -24,7 +28,7 @@ def write_decks(root):
                 break
     with open(os.path.join(root, "benches/include/phases.inc")) as handle:
         phases = handle.read()
-    for block, (netlist, instance) in BLOCKS.items():
+    for block, (netlist, instance) in blocks(bits).items():
         with open(os.path.join(root, netlist)) as handle:
             subcircuit = handle.read()
         body = [instance, "vsup vdd 0 {vdd}", "rloadi lip lin 2k", "rloadq lqp lqn 2k", ".save v(lip) v(lin)", ".end"]
@@ -57,8 +61,8 @@ def read_times(path):
 
 
 def main():
-    if len(sys.argv) == 3 and sys.argv[1] == "decks":
-        write_decks(sys.argv[2])
+    if len(sys.argv) in (3, 4) and sys.argv[1] == "decks":
+        write_decks(sys.argv[2], int(sys.argv[3]) if len(sys.argv) == 4 else 7)
         return 0
     folder = os.environ.get("SIGNOFF_DIR", ".")
     runs = read_times(os.path.join(folder, "run.log"))
