@@ -4,7 +4,7 @@ PYTHON  ?= python3
 CORNERS := tt ss_cold ff_hot
 
 .PHONY: all build sar interp gmid layout layout-png logic sim test pytest signoff pending \
-        detref detrefm lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel lofilt level lopath \
+        detref detrefm lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel lofilt level level8 lopath lopath8 \
         chain-crossings crossings cal-mismatch compression datasheet flow clean
 
 all: build
@@ -172,8 +172,19 @@ level:
 	$(PYTHON) spice/level.py
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) level --corner $$corner --out build/sim/level_$$corner; done
 
+# The 8-bit level ladder in the interpolator against today's interpolator, at the three corners
+level8:
+	$(PYTHON) spice/level.py --bits 8
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) level8 --corner $$corner --out build/sim/level8_$$corner; done
+
 # The level ladder and the banded filter together, at the three corners and both crossings
 lopath:
 	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) lopath --corner $$corner || exit 1; done
 	$(SIGNOFF) sim $(CONFIG) lopath --corner ff_hot --at vdd=1.71
 	$(SIGNOFF) sim $(CONFIG) lopath --corner ss_cold --at vdd=1.89
+
+# The 8-bit level ladder and the banded filter together, at the three corners and both crossings
+lopath8:
+	for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) lopath8 --corner $$corner --out build/sim/lopath8_$$corner || exit 1; done
+	$(SIGNOFF) sim $(CONFIG) lopath8 --corner ff_hot --at vdd=1.71 --out build/sim/lopath8_ff_hot_1v71
+	$(SIGNOFF) sim $(CONFIG) lopath8 --corner ss_cold --at vdd=1.89 --out build/sim/lopath8_ss_cold_1v89

@@ -8,7 +8,7 @@ import numpy as np
 BANDS = {0: (100.0, 156.0), 1: (148.0, 236.0), 2: (224.0, 345.0), 3: (328.0, 500.0)}
 TARGETS_MVPP = (50.0, 100.0, 200.0)
 MARGIN_CODES = 3
-CODES = 128
+CODE_COUNTS = (128, 256)
 
 
 class BadInput(Exception):
@@ -36,18 +36,21 @@ def read_columns(path):
 def usable(level, ratio, target):
     """True where the code that lands on target is at least MARGIN_CODES from either end."""
     low = level * ratio[MARGIN_CODES]
-    high = level * ratio[CODES - 1 - MARGIN_CODES]
+    high = level * ratio[ratio.size - 1 - MARGIN_CODES]
     return (low <= target) & (high >= target)
 
 
-def largest_step(level, ratio, target, inside):
+def landing_codes(level, ratio, target):
+    return np.array([int(np.argmin(np.abs(value * ratio - target))) for value in level])
+
+
+def largest_step(level, ratio, target):
     """Largest step in dB at the codes in use over the usable frequencies."""
     steps = 20 * np.log10(ratio[1:] / ratio[:-1])
     worst = 0.0
-    for value in level[inside]:
-        code = int(np.argmin(np.abs(value * ratio - target)))
+    for code in landing_codes(level, ratio, target):
         for neighbour in (code - 1, code):
-            if 0 <= neighbour < CODES - 1:
+            if 0 <= neighbour < ratio.size - 1:
                 worst = max(worst, float(steps[neighbour]))
     return worst
 
@@ -55,12 +58,16 @@ def largest_step(level, ratio, target, inside):
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
     codes = read_columns(os.path.join(folder, "lopath_codes.txt"))
-    if len(codes) != CODES or not np.array_equal(codes[:, 0], np.arange(CODES)):
-        raise BadInput("the code records do not run from 0 to 127")
+    count = len(codes)
+    if count not in CODE_COUNTS or not np.array_equal(codes[:, 0], np.arange(count)):
+        raise BadInput(f"the code records do not run from 0 to 127 or 255, but hold {count} rows")
     ratio = codes[:, 1] / codes[-1, 1]
     if not np.all(np.diff(ratio) > 0):
         raise BadInput("the level is not monotonic over the codes")
-    figures = {"level_step_max_db": float(np.max(20 * np.log10(ratio[18:] / ratio[17:-1])))}
+
+    # Steps from code 17 of 128 up, the same level in either code width.
+    first = 17 * count // 128
+    figures = {"level_step_max_db": float(np.max(20 * np.log10(ratio[first + 1:] / ratio[first:-1])))}
     for band, (bottom, top) in BANDS.items():
         table = read_columns(os.path.join(folder, f"lopath_b{band}.txt"))
         mhz, level = table[:, 0] / 1e6, table[:, 1]
@@ -89,7 +96,8 @@ def main():
                 high = float(mhz[-1])
             figures[f"high_{tag}_mhz"] = high
             if target < 200 and np.all(inside):
-                figures[f"step_{tag}_db"] = largest_step(own_level, ratio, target, np.ones(own.size, bool))
+                figures[f"step_{tag}_db"] = largest_step(own_level, ratio, target)
+                figures[f"lowest_code_{tag}"] = float(np.min(landing_codes(own_level, ratio, target)))
     for target in TARGETS_MVPP[:2]:
         figures[f"covered_{int(target)}"] = float(all(figures[f"whole_b{band}_{int(target)}"] for band in BANDS))
     for name, value in figures.items():
