@@ -9,7 +9,7 @@ import level
 ROOT = level.ROOT
 SQRT2 = 2 ** 0.5
 CORNERS = ("tt", "ss_cold", "ff_hot")
-TRANSIENT_CODES = level.TRANSIENT_CODES
+TRANSIENT_CODES = level.transient_codes()
 USED_CODES = range(17, 128)
 
 # HD3 of a 5:7:5 sum of square phases is (ratio - sqrt2) / (ratio + sqrt2) / 3
