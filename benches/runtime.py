@@ -5,15 +5,20 @@ import re
 import sys
 
 PHASES = " ".join(f"ph{p}" for p in range(8))
-BLOCKS = ("ladder", "today")
+BLOCKS = ("ladder", "ladder7", "today")
+
+
+def ladder(bits):
+    name = "chm_level" if bits == 7 else f"chm_level{bits}"
+    return f"spice/{name}.spice", f"xlevel {PHASES} {' '.join(['vdd'] * bits)} lip lin lqp lqn vdd 0 {name}"
 
 
 def blocks(bits):
-    ladder = "chm_level" if bits == 7 else f"chm_level{bits}"
-    return {
-        "ladder": (f"spice/{ladder}.spice", f"xlevel {PHASES} {' '.join(['vdd'] * bits)} lip lin lqp lqn vdd 0 {ladder}"),
-        "today": ("spice/chm_interp.spice", f"xtoday {PHASES} lip lin lqp lqn 0 chm_interp"),
-    }
+    """The ladder and today's interpolator, and the 7-bit ladder beside a wider one."""
+    chosen = {"ladder": ladder(bits), "today": ("spice/chm_interp.spice", f"xtoday {PHASES} lip lin lqp lqn 0 chm_interp")}
+    if bits != 7:
+        chosen["ladder7"] = ladder(7)
+    return chosen
 TIME = re.compile(r"^Transient analysis time = ([0-9.eE+-]+)")
 MARK = re.compile(r"^runtime (\w+) (start|end)$")
 
@@ -66,16 +71,21 @@ def main():
         return 0
     folder = os.environ.get("SIGNOFF_DIR", ".")
     runs = read_times(os.path.join(folder, "run.log"))
-    if not all(runs.values()):
-        print(f"runtime.py: no timed transient for {[block for block, times in runs.items() if not times]}",
-              file=sys.stderr)
+    missing = [block for block in ("ladder", "today") if not runs[block]]
+    if missing:
+        print(f"runtime.py: no timed transient for {missing}", file=sys.stderr)
         return 1
+
     # The shortest of the repeats, since the machine is shared.
-    ladder = min(runs["ladder"])
+    shortest = min(runs["ladder"])
     today = min(runs["today"])
-    print(f"runtime_ladder_s = {ladder:.3f}")
+    print(f"runtime_ladder_s = {shortest:.3f}")
     print(f"runtime_today_s = {today:.3f}")
-    print(f"runtime_ratio = {ladder / today:.3f}")
+    print(f"runtime_ratio = {shortest / today:.3f}")
+    if runs["ladder7"]:
+        seven = min(runs["ladder7"])
+        print(f"runtime_ladder7_s = {seven:.3f}")
+        print(f"runtime_against_7bit = {shortest / seven:.3f}")
     return 0
 
 
