@@ -304,3 +304,171 @@ Open and not simulated
   0.05 LSB at 200 MHz at every eighth code, and more at 500 MHz.
 - The wire estimates, the code's settling after a change and the switches' leakage were
   not checked, nor any layout.
+
+The eighth bit
+--------------
+
+``chm_level8`` is the same ladder with one more leg in its R-2R tail, so the 50 mVpp mode
+keeps its steps under 0.5 dB where the LO path is strongest. With seven bits, 50 mVpp lands
+near code 12 at the band bottoms at ff_hot, where one code is 0.6 to 0.76 dB (the note LO
+path over the band). The level at each output is (code + 1)/256 of today's, so the full scale
+and the output resistance are those of ``chm_level`` and every level of the 7-bit code is
+still there at twice its code. ``python3 spice/level.py --bits 8`` writes
+spice/chm_level8.spice and benches/level8.sp, and the script without ``--bits`` still writes
+the 7-bit block and bench unchanged.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Meaning
+   * - ph0..ph7
+     - in
+     - LO phases, as in ``chm_level``
+   * - b0..b7
+     - in
+     - static level code, b7 the MSB, 1.8 V logic
+   * - lip, lin, lqp, lqn
+     - out
+     - I and Q outputs, as in ``chm_level``
+   * - vdd, vss
+     - supply
+     - the code complements and the switch wells
+
+Bits 7 to 4 are the segments of bits 6 to 3 of the 7-bit block, with the same resistors and
+switches. Bits 3 to 0 are four tail legs of 16 Rout behind four series resistors of 8 Rout,
+with the permanent leg of 16 Rout as the termination. The trim is set by a bit's rank under
+the MSB, so bits 7 to 1 keep the ratios of bits 6 to 0, and bit 0 and the termination
+take 1.4132. The new leg adds a pair of inverters, 36
+switch devices and 16 res_high_po, so the block holds 256 MOS and 124 res_high_po against
+218 and 108.
+
+``make level8`` runs benches/level8.sp at the three corners. It is the level bench with
+256 codes. Steps and HD3 are judged over codes 34 to 255 (the levels of codes 17 to 127
+before), the transients run at codes 255, 128, 127, 64 and 34, and the DNL is given at the
+carries into bits 4 to 7. The run-time turns time the 7-bit ladder beside the 8-bit one.
+
+Schematic, commit b5951d3, ``signoff sim signoff/consharm.toml level8 --corner C --out
+build/sim/level8_C`` for each corner (``make level8``). The 7-bit figures compared here
+are those of commit c13f79d above.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Rout, phases low / high (ohm)
+     - 963.6 / 963.3
+     - 1050.2 / 1056.3
+     - 861.4 / 857.5
+   * - rout_spread_pct, over all codes, worse state
+     - 0.22
+     - 0.61
+     - 0.51
+   * - full_scale_ratio, top code against today's (transient)
+     - 0.990
+     - 0.996
+     - 0.984
+   * - step_max_db, codes 34 to 255
+     - 0.245
+     - 0.252
+     - 0.240
+   * - lowest code with every step above it within 0.5 dB, range (dB)
+     - 16, 23.42
+     - 16, 23.31
+     - 15, 24.04
+   * - monotonic
+     - 1
+     - 1
+     - 1
+   * - dnl_max_lsb
+     - 0.34
+     - 0.61
+     - 1.07
+   * - DNL at codes 16, 32, 64, 128 (LSB)
+     - 0.09, 0.13, 0.16, 0.21
+     - 0.25, -0.11, -0.33, -0.61
+     - -0.06, 0.42, 0.71, 1.07
+   * - hd3_dbc, worst over codes 34 to 255 (.ac)
+     - -58.4 (code 128)
+     - -55.9 (code 128)
+     - -57.2 (code 255)
+   * - HD3 at all codes 0 to 255 (.ac)
+     - -52.5 (code 0)
+     - -54.0 (code 16)
+     - -41.7 (code 0)
+   * - hd5_dbc, hd7_dbc, worst over codes 34 to 255
+     - -60.2, -17.1
+     - -59.5, -17.2
+     - -59.3, -17.0
+   * - tran_hd3_dbc, worst of the five transient codes
+     - -57.6 (code 255)
+     - -56.0 (code 128)
+     - -55.2 (code 255)
+   * - ac_tran_agree_pct
+     - 0.08
+     - 0.67
+     - 0.30
+   * - Phase drive power at the top code, against today's (mW)
+     - 2.83 / 2.28
+     - 2.41 / 1.92
+     - 3.35 / 2.76
+   * - Run time of the 20-period transient, 8-bit / 7-bit / today's (s)
+     - 9.69 / 8.10 / 0.168
+     - 10.13 / 8.70 / 0.174
+     - 10.02 / 8.57 / 0.170
+
+Every row of the level table holds at the three corners. The steps are about half the
+7-bit block's, and HD3 over codes 34 to 255 is within 0.7 dB of its HD3 over codes 17 to
+127. The DNL is 1.7 to 3.4 times the 7-bit figure at the same carries. The same errors of
+the tail and of the narrow resistors now count in half an LSB, which doubles them. At tt
+the carries into bit 4 also grow from 0.09 LSB at code 16 to 0.34 LSB at code 240, against
+about 0.2 LSB that the 7-bit carries would give in these LSBs, so the deeper tail falls a
+little short of its own. Its cause was not run down. The largest negative DNL is -0.61 LSB
+at ss_cold's carry into bit 7, so a step there is still 0.39 LSB. The extra
+leg draws 4 % more phase power at the top code, and the deeper droop costs 0.9 dB of
+transient HD3 at ff_hot's top code (-55.2 against -56.1 dBc), which leaves 0.2 dB to the
+row. The trim was not set again for eight bits. The transient takes 1.17 to 1.20 times the
+7-bit ladder's in the same turns.
+
+``make lopath8`` runs benches/lopath8.sp, which is lopath with ``chm_level8`` and 256 codes,
+at the three corners and both supply crossings. The same post script serves both benches
+and takes the code count from its records. A target still calibrates with three codes to
+spare at either end. Schematic, commit 43e39ac, ``signoff sim signoff/consharm.toml lopath8
+--corner C [--at vdd=V] --out build/sim/lopath8_...`` (``make lopath8``). The 7-bit steps
+are from ``make lopath`` on commit 7403152.
+
+=================  ===============  ===============  ===================  ===============
+Corner             Largest step,    Largest step,    Lowest code in use,  7-bit steps,
+                   50 mVpp (dB)     100 mVpp (dB)    50 mVpp              100 / 50 (dB)
+=================  ===============  ===============  ===================  ===============
+tt                 0.30             0.15             31                   0.28 / 0.55
+ss_cold            0.24             0.12             42                   0.21 / 0.45
+ff_hot             0.38             0.23             23                   0.37 / 0.76
+ff, 1.71 V, 85 C   0.36             0.22             26                   0.35 / 0.64
+ss, 1.89 V, -40 C  0.25             0.15             37                   0.25 / 0.47
+=================  ===============  ===============  ===================  ===============
+
+Both modes calibrate over the whole of every band at every corner and crossing. The steps
+are the largest of the four bands, and each band's own figures are in the runs' post logs
+(``step_bB_50_db``, ``step_bB_100_db``, ``lowest_code_bB_50``). The 50 mVpp mode lands below
+code 34 at tt, at ff_hot and at ff at 1.71 V, where the steps are still at most 0.38 dB. The
+.ac HD3 of level8 over the codes in use is -58.4 dBc at tt (codes 30 up), -55.9 dBc at
+ss_cold (codes 41 up) and -57.2 dBc at ff_hot (codes 22 up). The 200 mVpp and 100 mVpp band
+tops move up by at most 4.5 MHz against the 7-bit run, because three codes of 256 are a
+smaller share of the top.
+
+Open and not simulated, eight bits
+----------------------------------
+
+- The level8 bench was run at the three corners only, so HD3 at the supply crossings'
+  codes in use is not simulated. At ss_cold, codes 16 to 28 reach -54 dBc, which no mode
+  uses at 1.8 V.
+- Transient HD3 at ff_hot's top code holds the row by 0.2 dB. A trim for eight bits, with
+  more droop share in the tail, was not tried.
+- Mismatch, the tail's extra node at 500 MHz, layout and the code's settling were not
+  simulated, as for seven bits. The bit-7 trio's mismatch, about 0.26 LSB at code 128, is
+  close to the 0.39 LSB that ss_cold's step into code 128 keeps.

@@ -36,8 +36,9 @@ The band tops are 156, 236, 345 and 500 MHz, so the smallest margin is band 3 at
 
 The 50 mVpp mode misses the step rule. Where the path is strongest (the band bottoms at
 ff_hot, up to 530 mVpp at the top code) 50 mVpp lands near code 12 of 127, where one code is
-0.6 to 0.76 dB. 100 mVpp stays under 0.5 dB everywhere. An eighth bit, or a mode bit that
-switches a coarse step of the ladder, would bring the 50 mVpp steps to about 0.35 dB.
+0.6 to 0.76 dB. 100 mVpp stays under 0.5 dB everywhere. The 8-bit ladder ``chm_level8``
+brings the 50 mVpp steps to at most 0.38 dB at every corner and crossing (``make lopath8``,
+the note LO level control in the interpolator).
 
 Where 200 mVpp calibrates
 -------------------------
