@@ -59,12 +59,26 @@ crossings with three codes to spare:
 | 2 | 224 to 345 | 402 / 492 / 600 | 267 |
 | 3 | 328 to 500 | 573 / 600 / 600 | 370.5 |
 
-50 mVpp calibrates over every band too, but its steps reach 0.76 dB at ff_hot, against
-0.5 dB (doc/notes/lo-path-bands.rst). At 450 MHz in band 3, at the code that lopath gives
+50 mVpp calibrates over every band too, but with seven bits its steps reach 0.76 dB at
+ff_hot, against 0.5 dB (doc/notes/lo-path-bands.rst). At 450 MHz in band 3, at the code that lopath gives
 for 100 mVpp at tt (61), the same blocks with the I mixer and tones at fLO + 5, 3 fLO + 10,
 5 fLO + 15 and 7 fLO + 20 MHz give HRR3, HRR5 and HRR7 of 58.6, 68.7 and 69.3 dB (the last
 two are bounds, within 6 dB of the -72.8 dBc floor) and 101.0 mVpp at the gates (`uhf` at
 tt on commit 6198d7a, schematic, rows uhf_hrr and uhf_level).
+
+`make band-corners` (commit 0564347, schematic) takes both ends of every band in each mode,
+finds the code as the SAR would on the .ac and reads the level and LO HD3, HD5 and HD7 at
+that code from a transient. Over the eight band ends:
+
+| Corner | Mode | Ends usable | Codes | Level error | Worst LO harmonic |
+|---|---|---|---|---|---|
+| tt | 50 / 100 / 200 mVpp | 8 / 8 / 5 | 15-35 / 31-71 / 64-124 | 1.0 / 1.2 / 2.4 % | -49.6 / -49.3 / -49.0 dBc |
+| ss_cold | 50 / 100 / 200 mVpp | 8 / 8 / 4 | 20-48 / 42-97 / 85-103 | 2.4 / 0.8 / 2.7 % | -51.5 / -51.3 / -51.2 dBc |
+| ff_hot | 50 / 100 / 200 mVpp | 8 / 8 / 8 | 11-26 / 23-53 / 48-107 | 1.7 / 2.2 / 4.0 % | -47.0 / -46.8 / -46.6 dBc |
+
+The full table is in doc/notes/lo-path-bands.rst. An eight-bit ladder (chm_level8, `make
+level8` and `make lopath8`, doc/notes/level-control.rst) brings the 50 mVpp steps to at
+most 0.38 dB at every corner and crossing.
 
 ## Block diagram
 

@@ -188,8 +188,10 @@ three-pole filter with four switched bands (chm_lofilt). Both are designed from 
 schematics but are not yet in the drawn core. Together they calibrate 50 and 100 mVpp over
 every band at every corner and both supply crossings with three codes to spare (`make lopath`
 on commit 7403152, schematic, no mismatch; the table is in the README). Their open points
-are the 50 mVpp mode's steps of up to 0.76 dB at ff_hot, the ladder's HD3 of -54.6 dBc at
-ff_hot at its top code, and 19 % more phase power at the top code.
+are the 50 mVpp mode's steps of up to 0.76 dB at ff_hot with seven bits (0.38 dB with the
+eight-bit chm_level8), and 19 % more phase power at the top code. At both ends of every band
+the worst LO harmonic at the gates at the codes in use is -46.6 dBc, at ff_hot
+(`make band-corners` on commit 0564347, schematic; the README carries the table).
 
 ## Power by block
 
