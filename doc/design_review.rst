@@ -420,9 +420,10 @@ runs, by the SAR's testbench and by the benches of the new LO blocks.
        path is strongest (band bottoms at ff_hot, about 530 mVpp at the top code) 50 mVpp
        lands near code 12, where a step is 0.6 to 0.76 dB.
      - moderate (the 50 mVpp mode)
-     - Not fixed yet. An eighth bit, or a mode bit that switches a coarse step of the
-       ladder, gives about 0.35 dB there. 100 mVpp stays within 0.37 dB.
-     - ``make lopath`` (schematic, commit 7403152), doc/notes/lo-path-bands.rst.
+     - An eighth bit in the ladder's R-2R tail (chm_level8) gives at most 0.38 dB for
+       50 mVpp at every corner and crossing. It is not in the product yet.
+     - ``make lopath`` (schematic, commit 7403152) and ``make lopath8`` (commit 43e39ac),
+       doc/notes/lo-path-bands.rst and doc/notes/level-control.rst.
    * - L4
      - At the top code the quad gates swing about five times their calibrated level at the
        bottoms of the lower bands at ff_hot, and their own nonlinearity gives LO HD3 of
