@@ -392,7 +392,8 @@ runs, by the SAR's testbench and by the benches of the new LO blocks.
        chain runs to 2.96 us. The calibrated UHF chain stays a make target, not built yet.
      - The CI log's elapsed time. The chain carries a 90-minute time-out, since under
        CI's full load it ran about 40 minutes at each corner (ca9a27d). With the crossings read
-       by calamp, ``.ci/run`` took 27.2 minutes on commit 1c198ec.
+       by calamp, ``.ci/run`` took 27.2 minutes on commit 1c198ec and 23.9 minutes on
+       8d4ba63.
    * - L1
      - With the interpolator's 0.98 kohm kept and today's 2.3 pF gate load, no ladder of two
        or three RC poles gives the 119 mVpp that 100 mVpp with three codes needs at 500 MHz

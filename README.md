@@ -123,11 +123,11 @@ schematic. Its area is 63,374 um2 (chm_core.area_um2).
 
 The datasheet (doc/datasheet.md) gives every row with its typical and worst figure, the
 calibration sequence, the LO band, power, area and the model's curves. Figures from `.ci/run`
-on a clean clone of commit 1c198ec (2026-12-23), which runs
+on a clean clone of commit 8d4ba63 (2026-12-24; commit 1c198ec gave the same figures), which runs
 `signoff run` on both configurations. The chain, iip3, hrr50 and calamp simulate the drawn
 core extracted (capacitance only) with every other block from its schematic and the SAR in
 the loop. The model rows come from the Python model, which simulates the same netlists. The
-lofilt rows simulate the banded filter from its schematic, outside the product. The worst
+lofilt and uhf rows simulate the new LO blocks from their schematics, outside the product. The worst
 corner is given, over tt, ss_cold and ff_hot unless the row names one.
 
 | Row | Limit | Figure | From | Worst at | Status |
@@ -153,6 +153,8 @@ corner is given, over tt, ss_cold and ff_hot unless the row names one.
 | flow_violations: routing DRC and antenna | 0 | 0 | OpenROAD flow | | met |
 | lofilt_level: level at a band's top, full scale | at least 119 mVpp | 129.8 mVpp (180.1 at tt, 246.5 at ff_hot) | chm_lofilt, schematic | ss_cold | met |
 | lofilt_hd7: LO HD7 at a band's bottom | at most -45 dBc | -46.7 dBc (-49.6 at tt, -52.2 at ss_cold) | chm_lofilt, schematic | ff_hot | met |
+| uhf_hrr: lowest HRR at 450 MHz in band 3 | at least 30 dB | 58.6 dB | chm_level, chm_lofilt and mixer, schematic | tt | met |
+| uhf_level: LO at the gates there | 85 to 115 mVpp | 101.0 mVpp | chm_level, chm_lofilt and mixer, schematic | tt | met |
 | iip3 (stretch) | at least 0 dBm | -12.4 dBm | extracted core | tt | missed |
 | hrr3_50mvpp (stretch) | at least 40 dB | at least 60.7 dB at 45.6 mVpp (code 50), a bound | extracted core | tt | met |
 | lo_hd of consharm_core: worst LO HD3, HD5, HD7 at codes 0, 32, 63 | at most -45 dBc | -45.9 dBc (-47.6 at tt, -48.8 at ss_cold) | extracted core | ff_hot | met |
@@ -210,22 +212,25 @@ make test    # what CI runs: builds the SAR, runs pytest, then signoff run, then
 `.ci/run` installs the Python packages (numpy, pytest, gdstk), checks the tools and calls
 `make test`, which runs `signoff run` on signoff/consharm.toml and, beside it, on
 signoff/consharm_core.toml, whose log is printed after the first. The whole of `.ci/run`
-took 27.2 minutes on an 8-core machine on commit 1c198ec. The three corner chains set that
+took 23.9 minutes on an 8-core machine on commit 8d4ba63, and 27.2 minutes on commit 1c198ec
+with other simulations beside it. The three corner chains set that
 time, and each one runs at a 20 ps step to 2.96 us. The budget, from that run and from
-single runs at tt on a machine with two or three other simulations beside them (commit
-f46c46a for the chain and the other benches, 4b54ceb for calamp, 7403152 for lofilt):
+single runs at tt on a machine with two or three other simulations beside them (the CI
+column from the run on 1c198ec; commit
+f46c46a for the chain and the other benches, 4b54ceb for calamp, 7403152 for lofilt, 6198d7a
+for uhf):
 
 | Part | One run | In CI |
 |---|---|---|
-| pip, build, pytest (80 tests) | | 1.5 min |
+| pip, build, pytest (81 tests) | | 1.5 min |
 | chain, three corners | 15.3 min alone | about 18 min each, in parallel |
 | calamp, two supply crossings | 10.6 min | about 10 min each, started once the model's runs are done |
 | model, 31 runs a corner | 3.6 min at tt | the first 15 minutes, beside the chains |
-| agree, iip3, hrr50, startup, lo_absent, lofilt | 4.0, 2.9, 1.9, 1.3, 0.6 and 0.2 min | beside the chains |
+| agree, iip3, uhf, hrr50, startup, lo_absent, lofilt | 4.0, 2.9, 2.9, 1.9, 1.3, 0.6 and 0.2 min | beside the chains |
 | faults (four) | | 2.0 min |
 | consharm_core: DRC, LVS, extraction, corehd, its fault | 2.4 min for corehd | 4.3 min, beside the rest |
 
-The spec group took 1425 s of the 27.2 minutes. The chain carries a 90-minute time-out for
+The spec group took 1425 s of the 27.2 minutes on 1c198ec, and 1252 s on 8d4ba63. The chain carries a 90-minute time-out for
 a machine with other work on it.
 
 Longer records are make targets whose results are in doc/review_runs.rst: `make crossings`
