@@ -24,9 +24,10 @@ FLOOR_LIMIT_HZ = 25e6
 FLOOR_WIDE_LIMIT_HZ = 50e6
 BOUND_MARGIN_DB = 6.0
 RF_HZ = {1: 205e6, 3: 610e6, 5: 1015e6, 7: 1420e6}
-# The top band's bench runs the LO at 450 MHz with the same IF tones.
-UHF_LO_HZ = 450e6
-UHF_RF_HZ = {1: 455e6, 3: 1360e6, 5: 2265e6, 7: 3170e6}
+# LO and RF tones of the benches that do not run at 200 MHz; the IF tones stay the same.
+TONE_PLANS = {
+    "uhf": {"lo_hz": 450e6, "rf_hz": {1: 455e6, 3: 1360e6, 5: 2265e6, 7: 3170e6}},
+}
 COLUMNS = ("time", "ifd", "lod", "rfd", "xd")
 
 
@@ -171,7 +172,7 @@ def main(argv):
             figures = iip3_figures(waves, *WINDOWS[bench]["cal"], tone_dbm=-20.0)
         else:
             figures = {}
-            plan = {"lo_hz": UHF_LO_HZ, "rf_hz": UHF_RF_HZ} if bench == "uhf" else {}
+            plan = TONE_PLANS.get(bench, {})
             for label, (start, length) in WINDOWS[bench].items():
                 suffix = "" if label == "cal" else "_uncal"
                 for name, value in window_figures(waves, start, length, **plan).items():

@@ -5,7 +5,9 @@ import sys
 
 import numpy as np
 
-BANDS = {0: (100.0, 156.0), 1: (148.0, 236.0), 2: (224.0, 345.0), 3: (328.0, 500.0)}
+from lofilt import EDGES_MHZ
+
+BANDS = dict(enumerate(EDGES_MHZ))
 TARGETS_MVPP = (50.0, 100.0, 200.0)
 MARGIN_CODES = 3
 CODE_COUNTS = (128, 256)
