@@ -434,3 +434,8 @@ runs, by the SAR's testbench and by the benches of the new LO blocks.
        calibrated level of the 200 mVpp mode (240 mVpp) HD3 is at most -49.7 dBc at every
        corner (doc/notes/gate-hd3-full-scale.rst).
      - ``make lofilt`` (schematic, commit 3cc7349).
+   * - L5
+     - With no offset, a search with the LO stopped ends mid-range, done high, cal_sat low.
+     - minor (documents)
+     - The datasheet and port table credit cal_sat only with an absent LO through the offset.
+     - ``lo_absent --at plant=0``, tt, ss_cold, ff_hot.

@@ -273,7 +273,7 @@ extraction rules, and adds the router's DRC count to check_antennas' count.
 | strobe | out | comparator clock, high for one clock before each decision |
 | swap | out | high through the second pass; exchanges the comparator's inputs ahead of its preamplifier |
 | done | out | high once both passes end; the mean code is then held until the next reset |
-| cal_sat | out | with done: the first pass ended at 0 or 63, the second at an end of its window, or the passes are more than 12 codes apart (LO absent, too weak or too strong, or an offset beyond 3 sigma) |
+| cal_sat | out | with done: the first pass ended at 0 or 63, the second at an end of its window, or the passes are more than 12 codes apart (LO too weak or too strong, an offset beyond 3 sigma, or an absent LO through the comparator's offset) |
 
 The first pass is a binary search of all six bits from code 32. The second pass, with swap
 high, searches five bits over a 32-code window that starts 16 codes under the first code

@@ -133,9 +133,14 @@ of its preamplifier, and searches five bits over a 32-code window centred on the
 The result is the rounded mean of the two codes, so the comparator's offset cancels. Both
 passes take 34 clocks, or 1.7 us at 20 MHz, and end with done high. cal_sat is raised with
 done when the first pass ends at code 0 or 63, when the second ends at an end of its window,
-or when the passes are more than 12 codes apart, which is what an absent, weak or over-strong
-LO, or an offset beyond 3 sigma, gives. The rows lo_absent_sat and lo_absent_done check
-this at every corner with static phases and a planted offset of either sign.
+or when the passes are more than 12 codes apart, which is what a weak or over-strong LO, or
+an offset beyond 3 sigma, gives. With the LO absent, the flag comes only from the
+comparator's and detectors' offset. The rows lo_absent_sat and lo_absent_done check it at
+every corner with static phases and a planted offset of either sign. With no offset, a search
+with the LO stopped ended mid-range with done high and cal_sat low (the lo_absent deck with
+its planted offset set to zero, no mismatch, `signoff sim signoff/consharm.toml lo_absent
+--corner C --at plant=0` on commit 9273f0e, codes 20, 22 and 18 at tt, ss_cold and ff_hot),
+so cal_sat does not detect an absent LO in every part.
 
 - rst_n must be held low until 10 us after the supply ramp and until the LO phases are
   running. The bias and the AC-coupled gate and tap nodes settle in that time. A search
