@@ -18,8 +18,12 @@ rsup vsrc vdd 0.1
 * SAR
 * As in the chain: reset through 0.31 us, both passes end at 2.0 us, and the gates are
 * read over window B (2.55 to 2.95 us), after the detectors' held nodes have recovered.
-vclk clkrun 0 pulse(0 {vdd} 0.3u 100p 100p 24.9n 50n)
-vclkstop clkrun clk pulse(0 {vdd} 2.1u 100p 100p 24.9n 50n)
+* The clock is locked to the LO, so every strobe lands at one LO phase. clk_phase moves the
+* clock later by that many LO degrees, as a user's clock tree would.
+.param clk_phase=0
+.param clk_delay={clk_phase / 360 / lo_hz}
+vclk clkrun 0 pulse(0 {vdd} {0.3u + clk_delay} 100p 100p 24.9n 50n)
+vclkstop clkrun clk pulse(0 {vdd} {2.1u + clk_delay} 100p 100p 24.9n 50n)
 vrst rstn 0 pwl(0 0 0.31u 0 0.3102u {vdd})
 abridge_in [cmp rstn clk] [dcmp drstn dclk] logic_in
 asar [dcmp drstn dclk] [dsat ddone dswap dstrobe ddetrst d5 d4 d3 d2 d1 d0] sar
@@ -32,34 +36,7 @@ abridge_out [dsat ddone dswap dstrobe ddetrst d5 d4 d3 d2 d1 d0] [sat done swap 
 set noaskquit
 save v(vdd) v(xdut.gp) v(xdut.gn) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(done) v(sat)
 tran 20p 2.95u 0 50p
-
-* RESULT OF THE SEARCH
-meas tran bit0 find v(a0) at=2.94u
-meas tran bit1 find v(a1) at=2.94u
-meas tran bit2 find v(a2) at=2.94u
-meas tran bit3 find v(a3) at=2.94u
-meas tran bit4 find v(a4) at=2.94u
-meas tran bit5 find v(a5) at=2.94u
-meas tran done_level find v(done) at=2.94u
-meas tran sat_level find v(sat) at=2.94u
-meas tran rail find v(vdd) at=2.94u
-let half = rail / 2
-let code = (bit0 gt half) + 2*(bit1 gt half) + 4*(bit2 gt half) + 8*(bit3 gt half) + 16*(bit4 gt half) + 32*(bit5 gt half)
-let done_flag = done_level gt half
-let cal_sat = sat_level gt half
-echo "code = $&code"
-echo "done = $&done_flag"
-echo "cal_sat = $&cal_sat"
-
-* GATE AMPLITUDE OVER WINDOW B
-* The last 80 LO periods (2.55 to 2.95 us) on a 20 ps grid.
-linearize v(xdut.gp) v(xdut.gn)
-let last = length(time) - 1
-let t = time[last - 19999, last]
-let lod = v(xdut.gp)[last - 19999, last] - v(xdut.gn)[last - 19999, last]
-let w = 2 * pi * 200e6
-let g1 = 2 * sqrt(mean(lod * cos(w * t))^2 + mean(lod * sin(w * t))^2)
-let lo_amp_mvpp = 2e3 * g1
-echo "lo_amp_mvpp = $&lo_amp_mvpp"
 .endc
+
+.include $ROOT/benches/include/calread.inc
 .end
