@@ -5,7 +5,7 @@ CORNERS := tt ss_cold ff_hot
 
 .PHONY: all build sar interp gmid layout layout-png logic sim test pytest signoff pending \
         detref detrefm lohd atten-ss atten-corners detkick mixnoise startup-corners loband lodrift lobudget lopoles lolevel lofilt level level8 lopath lopath8 uhf band-corners \
-        chain-crossings crossings cal-mismatch compression datasheet flow clean
+        chain-crossings crossings cal-mismatch strobe-phase compression datasheet flow clean
 
 all: build
 
@@ -119,6 +119,15 @@ crossings: build
 
 cal-mismatch: build
 	$(SIGNOFF) sim $(CROSS_CONFIG) calmis --corner tt --samples 30 -j 3 --out build/cal-mismatch
+
+# STROBE PHASE
+# calamp at ss, 1.89 V, -40 C with the SAR clock moved over one LO period, and calbuf (the
+# SAR's outputs through kit buffers, 10 ps step) there and at tt, and detripple there.
+strobe-phase: build
+	$(SIGNOFF) sim $(CONFIG) calamp --corner ss_cold --at vdd=1.89 --at clk_phase=0,45,90,135,180,225,270,315 -j 4 --out build/strobe-phase/calamp
+	$(SIGNOFF) sim $(CROSS_CONFIG) calbuf --corner ss_cold --at vdd=1.89 --at clk_phase=280 --out build/strobe-phase/calbuf_ss_cold
+	$(SIGNOFF) sim $(CROSS_CONFIG) calbuf --corner tt --at vdd=1.8 --at clk_phase=280 --out build/strobe-phase/calbuf_tt
+	$(SIGNOFF) sim $(CONFIG) detripple --corner ss_cold --at vdd=1.89 --out build/strobe-phase/detripple
 
 chain-crossings: build
 	$(SIGNOFF) sim $(CONFIG) chain --corner ff_hot --at vdd=1.71

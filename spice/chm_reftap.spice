@@ -42,11 +42,13 @@ xcnc4 nc rn sky130_fd_pr__cap_mim_m3_1 w=2.83 l=2.83
 
 * LOAD AND BIAS
 * The followers' gate capacitance (about 1.45 pF) follows the bias current and the process,
-* so the MIM load is 10 pF to hold it near an eighth of the node. The load is drawn as
-* 1.4 um strips because the kit's MIM edge term (sw_cap_mim_dw, +-0.095 um) moves small
-* units and a large plate differently. Strips that narrow carry the tap units' edge share,
-* so the ratio holds at the cap corners. Rb keeps the node's high-pass time constant equal
-* to the gates', so reset kicks decay alike on D1 and D2.
+* so the MIM load is about 10 pF to hold it near an eighth of the node. The 33rd strip sets
+* the balance 3 % lower, midway between the supply crossings, because at ss, 1.89 V, -40 C
+* it lay within one code of 115 mVpp. The load is drawn as 1.4 um strips because the
+* kit's MIM edge term (sw_cap_mim_dw, +-0.095 um) moves small units and a large plate
+* differently. Strips that narrow carry the tap units' edge share, so the ratio holds at
+* the cap corners. Rb keeps the node's high-pass time constant near the gates', so reset
+* kicks decay alike on D1 and D2.
 xclp0 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
 xclp1 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
 xclp2 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
@@ -79,6 +81,7 @@ xclp28 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
 xclp29 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
 xclp30 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
 xclp31 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
+xclp32 rp vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
 xcln0 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
 xcln1 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
 xcln2 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
@@ -111,6 +114,7 @@ xcln28 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
 xcln29 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
 xcln30 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
 xcln31 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
+xcln32 rn vss sky130_fd_pr__cap_mim_m3_1 w=1.4 l=100.5
 xrbp rp vg vss sky130_fd_pr__res_high_po w=1.41 l=4.48
 xrbn rn vg vss sky130_fd_pr__res_high_po w=1.41 l=4.48
 
