@@ -46,9 +46,8 @@ xo0 o0 0 0 vdd vdd a0 sky130_fd_sc_hd__buf_2
 .control
 set noaskquit
 save v(vdd) v(xdut.gp) v(xdut.gn) v(a0) v(a1) v(a2) v(a3) v(a4) v(a5) v(done) v(sat)
-* The held detector nodes carry errors of up to 0.5 mV at a 50 ps step in this deck, and
-* 0.15 mV at 20 ps, which the SAR reads as codes. At 10 ps they lie within 0.01 mV of
-* calamp's.
+* Against a 5 ps run, pk - ref at the strobes is off by up to 0.9 mV at a 50 ps step in
+* this deck and by up to 0.17 mV at 10 ps, and the SAR reads such errors as codes.
 tran 10p 2.95u 0 10p
 .endc
 

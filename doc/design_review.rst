@@ -232,7 +232,7 @@ crossings, by a reviewer who had no part in them.
      - serious
      - No change. The estimate of code 2 came from the schematic core less 1.2 dB. On the
        extracted core the crossing lands at code 4, so every corner and crossing calibrates
-       between codes 4 and 23. Code 0 gives the most LO, so more LO at code 0 (less loss in
+       between codes 4 and 24. Code 0 gives the most LO, so more LO at code 0 (less loss in
        the Cc divider) would be the way to widen the margin.
      - chain code at every corner and supply crossing, ``make crossings`` (loband) at the
        passives crossings.
@@ -439,3 +439,8 @@ runs, by the SAR's testbench and by the benches of the new LO blocks.
      - minor (documents)
      - The datasheet and port table credit cal_sat only with an absent LO through the offset.
      - ``lo_absent --at plant=0``, tt, ss_cold, ff_hot.
+   * - L6
+     - Through kit buffers, ss, 1.89 V, -40 C calibrated to 116.5 mVpp (code 3), the balance lying within one code of 115.
+     - moderate
+     - A 33rd reference load strip lowers the balance 3 %.
+     - Row lo_amp_strobe_phase, ``make strobe-phase``.

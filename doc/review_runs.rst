@@ -129,7 +129,9 @@ switch HD3 (dBc)       -88.2      -80.3      -94.6
 At ss_cold the chain on the extracted core calibrates at code 5 (``.ci/run`` on commit
 9e1a150), two codes more than the plan's three from the end. With ff transistors and high
 passives ``make crossings`` on the extracted core puts it at code 4 (from the detector
-balance, not a chain run), so every corner and crossing calibrates between codes 4 and 23.
+balance, not a chain run, before the reference moved 3 % lower on commit a0200b5, which
+raises the codes by up to two), so every corner and crossing calibrates between codes 4 and
+24.
 
 LO band (finding 15)
 --------------------
@@ -296,6 +298,35 @@ ss_cold, 1.89 V    5     107.67 mVpp not run             673 s
 
 The calibration-only bench ``calmis`` was moved from a 20 ps to a 50 ps step on commit
 3926dfe. At tt both gave code 13 and 99.55 mVpp, in 683 and 502 s.
+
+Strobe phase and kit drivers (finding L6)
+-----------------------------------------
+
+The SAR clock is locked to the LO, so every strobe lands at one LO phase. With the circuits of
+commit 9273f0e, calamp at ss, 1.89 V, -40 C with the clock moved by 0 to 315 degrees in
+45 degree steps, and by 295 degrees (strobe about 20 degrees after ph0's edge), gave code 5
+and 107.67 mVpp at every phase. calbuf (every SAR output through a kit buffer) gave code 3
+and 116.5 mVpp at a 50 ps step with the clock at 0, 180 and 280 degrees, and again code 3
+and 116.51 mVpp at 10 ps (``signoff sim crossings/consharm_crossings.toml calbuf --corner ss_cold --at
+vdd=1.89 --at clk_phase=280`` on commit f11efdc). detripple gives 1.31 mVpp of LO ripple on
+pk - ref, 0.087 mVpp at the preamplifier's gates and 0.026 mVpp at its output referred to
+its input (ss, 1.89 V, -40 C, code 4 held). The cause and the step comparison are in
+doc/notes/calibration-kit-drivers.rst. detripple ran on the same circuits.
+
+With the 33rd reference load strip (commit a0200b5, extracted core, other blocks schematic),
+``signoff sim signoff/consharm.toml calamp`` and the calbuf runs of ``make strobe-phase``
+give:
+
+==========================================  ====  ===========
+Run                                         Code  lo_amp
+==========================================  ====  ===========
+calamp, ff, 1.71 V, 85 C                    22    92.87 mVpp
+calamp, ss, 1.89 V, -40 C                   6     103.50 mVpp
+calamp, the same, clk_phase 295             6     103.50 mVpp
+calamp, the same, clk_phase 0 to 315        6     103.50 mVpp at each of the eight
+calbuf, ss, 1.89 V, -40 C, 10 ps            4     111.47 mVpp
+calbuf, tt, 10 ps                           12    103.03 mVpp
+==========================================  ====  ===========
 
 LO band blocks (findings 19, 24, 25 and L1 to L4)
 -------------------------------------------------

@@ -41,3 +41,12 @@ Fix
    The reference tap's MIM load has one more 1.4 x 100.5 um strip on each side (33 in all),
    which lowers the reference by about 3 % and moves the balance point between the supply
    crossings, so that one code either way stays inside 85 to 115 mVpp.
+
+   On commit a0200b5 the chain calibrates to code 14 and 97.0 mVpp at tt, 6 and 94.0 at
+   ss_cold and 24 and 97.5 at ff_hot, and calamp to 92.9 mVpp at ff, 1.71 V, 85 C and to
+   103.5 mVpp (code 6) at ss, 1.89 V, -40 C, with the strobe at every one of eight phases
+   too. calbuf at a 10 ps step gives code 4 and 111.5 mVpp there. In the same ``.ci/run``
+   the worst gain fell from 3.2 to 2.7 dB (ff_hot), start-up at ss_cold went from 8.2 to
+   8.4 us, and hrr_mismatch reads 44.5 dB in place of 45.8 dB. The model takes its own code
+   nearest 100 mVpp, so its nominal figures did not move, while its samples' draws follow
+   the netlist order, which the two added MIMs change. No other block changed.

@@ -123,7 +123,7 @@ schematic. Its area is 63,374 um2 (chm_core.area_um2).
 
 The datasheet (doc/datasheet.md) gives every row with its typical and worst figure, the
 calibration sequence, the LO band, power, area and the model's curves. Figures from `.ci/run`
-on a clean clone of commit 8d4ba63 (2026-12-24; commit 1c198ec gave the same figures), which runs
+on a clean clone of commit a0200b5 (2026-12-24), which runs
 `signoff run` on both configurations. The chain, iip3, hrr50 and calamp simulate the drawn
 core extracted (capacitance only) with every other block from its schematic and the SAR in
 the loop. The model rows come from the Python model, which simulates the same netlists. The
@@ -132,17 +132,18 @@ corner is given, over tt, ss_cold and ff_hot unless the row names one.
 
 | Row | Limit | Figure | From | Worst at | Status |
 |---|---|---|---|---|---|
-| main_tt: lowest of HRR3, HRR5, HRR7, calibrated | at least 30 dB | 58.4 dB | extracted core | tt | met |
-| hrr: the same at every corner | at least 30 dB | 52.7 dB (58.4 at tt, 55.2 at ff_hot) | extracted core | ss_cold | met |
-| hrr_mismatch: the same over 30 samples a corner | at least 28 dB | 45.8 dB | model | ss_cold, sample 10 | met |
-| gain at the calibrated amplitude | at least -4 dB | 3.2 dB (5.5 at tt, 7.5 at ss_cold) | extracted core | ff_hot | met |
+| main_tt: lowest of HRR3, HRR5, HRR7, calibrated | at least 30 dB | 58.3 dB | extracted core | tt | met |
+| hrr: the same at every corner | at least 30 dB | 52.7 dB (58.3 at tt, 55.1 at ff_hot) | extracted core | ss_cold | met |
+| hrr_mismatch: the same over 30 samples a corner | at least 28 dB | 44.5 dB | model | ss_cold, sample 16 | met |
+| gain at the calibrated amplitude | at least -4 dB | 2.7 dB (5.2 at tt, 7.5 at ss_cold) | extracted core | ff_hot | met |
 | gain_model: the model's gain beside it | at least -4 dB | 3.1 dB (5.8 at tt, 8.6 at ss_cold) | model | ff_hot | met |
-| lo_amp: calibrated LO at the gates | 85 to 115 mVpp | 94.0 to 102.6 mVpp (100.1 at tt) | extracted core | ss_cold | met |
-| lo_amp_ff_low_supply: ff, 1.71 V, 85 C | 85 to 115 mVpp | 95.4 mVpp | extracted core, calamp | | met |
-| lo_amp_ss_high_supply: ss, 1.89 V, -40 C | 85 to 115 mVpp | 107.7 mVpp | extracted core, calamp | | met |
+| lo_amp: calibrated LO at the gates | 85 to 115 mVpp | 94.0 to 97.5 mVpp (97.0 at tt) | extracted core | ss_cold | met |
+| lo_amp_ff_low_supply: ff, 1.71 V, 85 C | 85 to 115 mVpp | 92.9 mVpp | extracted core, calamp | | met |
+| lo_amp_ss_high_supply: ss, 1.89 V, -40 C | 85 to 115 mVpp | 103.5 mVpp | extracted core, calamp | | met |
+| lo_amp_strobe_phase: the same, strobe about 20 degrees after ph0's edge | 85 to 115 mVpp | 103.5 mVpp | extracted core, calamp | | met |
 | nf: DSB noise figure, an estimate from .noise | at most 26 dB | 23.6 dB | model | tt | met |
 | power: supply plus phase inputs | at most 8 mW | 5.42 mW | extracted core | tt | met |
-| startup: settling after the supply ramp | at most 10 us | 8.2 us | schematic bias, extracted core | ss_cold | met |
+| startup: settling after the supply ramp | at most 10 us | 8.4 us | schematic bias, extracted core | ss_cold | met |
 | startup_reached: from a ramp and from zero current | 1 | 1 at every corner | schematic bias, extracted core | | met |
 | lo_absent_sat, lo_absent_done: LO stopped, planted offset of either sign | 1 | 1 and 1 at every corner | extracted core | | met |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | RTL | | met |
@@ -156,29 +157,30 @@ corner is given, over tt, ss_cold and ff_hot unless the row names one.
 | uhf_hrr: lowest HRR at 450 MHz in band 3 | at least 30 dB | 58.6 dB | chm_level, chm_lofilt and mixer, schematic | tt | met |
 | uhf_level: LO at the gates there | 85 to 115 mVpp | 101.0 mVpp | chm_level, chm_lofilt and mixer, schematic | tt | met |
 | iip3 (stretch) | at least 0 dBm | -12.4 dBm | extracted core | tt | missed |
-| hrr3_50mvpp (stretch) | at least 40 dB | at least 60.7 dB at 45.6 mVpp (code 50), a bound | extracted core | tt | met |
+| hrr3_50mvpp (stretch) | at least 40 dB | at least 60.6 dB at 45.6 mVpp (code 50), a bound | extracted core | tt | met |
 | lo_hd of consharm_core: worst LO HD3, HD5, HD7 at codes 0, 32, 63 | at most -45 dBc | -45.9 dBc (-47.6 at tt, -48.8 at ss_cold) | extracted core | ff_hot | met |
 
-The chain's HRR3, HRR5 and HRR7 at tt are 60.4, 70.7 and 58.4 dB, and none is floor-bound.
+The chain's HRR3, HRR5 and HRR7 at tt are 60.8, 70.8 and 58.3 dB, and none is floor-bound.
 The reported rows hrr3_model and hrr3_chain print the model's eq. 14 HRR3 beside the
-chain's: 51.8, 48.1 and 53.0 dB against 60.4, 52.7 and 63.7 dB at tt, ss_cold and ff_hot.
+chain's: 51.8, 48.1 and 53.0 dB against 60.8, 52.7 and 62.9 dB at tt, ss_cold and ff_hot.
 Every planted fault was caught (fault_transconductor_width, fault_startup_gate,
 fault_sar_keep_bit and fault_band_bit, and the core's C2 array fault in consharm_core).
 
-The chain prints the highest non-tone IF bin below 25 MHz as floor_db (-78.6 to -83.3 dBc
+The chain prints the highest non-tone IF bin below 25 MHz as floor_db (-78.4 to -83.2 dBc
 over the corners) and flags every HRR figure within 6 dB of it as a bound. No calibrated
-hrr_min figure is a bound. hrr50's HRR3 of 60.7 dB lies within 6 dB of its -62.7 dBc floor,
+hrr_min figure is a bound. hrr50's HRR3 of 60.6 dB lies within 6 dB of its -62.7 dBc floor,
 because that bench runs without a reset and its detector is still settling, so it is a
 lower bound.
 
-The SAR lands on code 13 at tt, 6 at ss_cold and 22 at ff_hot (21 and 5 at the two supply
+The SAR lands on code 14 at tt, 6 at ss_cold and 24 at ff_hot (22 and 6 at the two supply
 crossings), with done high and cal_sat low in every run. Before calibration (code 32) the
 lowest HRR is 54.5 to 57.8 dB and the gate amplitude 47.5 to 81.4 mVpp. The RF roll-off from
 205 to 1420 MHz at the quad's source nodes is -9.0 to -10.5 dB, and every HRR7 figure
-includes it. Over the 30 model samples at tt the NF runs from 22.7 to 24.5 dB and the gain
-from 5.2 to 6.4 dB. The model's nominal NF of 23.6 dB is 0.6 dB over the plan's 23 dB
-budget. The model's gain at the calibrated code (row gain_model) lies within 0.3 dB of the
-chain's at tt and ff_hot and 1.1 dB above it at ss_cold, and within 0.3 to 0.5 dB at the
+includes it. Over the 30 model samples at tt the NF runs from 22.4 to 25.2 dB and the gain
+from 5.3 to 6.3 dB. The model's nominal NF of 23.6 dB is 0.6 dB over the plan's 23 dB
+budget. The model's gain at the calibrated code (row gain_model) lies 0.4 to 0.6 dB above the
+chain's at tt and ff_hot and 1.1 dB above it at ss_cold, since the model takes the code
+nearest 100 mVpp and the chain calibrates to 97.0 and 97.5 mVpp there, and within 0.3 to 0.5 dB at the
 agreement point. The list of open
 items is signoff/pending, which CI prints.
 
@@ -195,7 +197,8 @@ moves by at most 3.1 % over -40 to 85 C, at ss (`make lodrift` on commit 523097f
 core). Calibrated anywhere in
 the specification's range, the amplitude then stays within 85 to 115 mVpp over 1.71 to
 1.89 V and -40 to 85 C, so no new calibration is needed for supply or temperature alone.
-The tightest case is a calibration at ss, 1.89 V, -40 C, with 4 % of supply left. The
+The tightest case is a calibration at ss, 1.89 V, -40 C, which lands at 103.5 mVpp
+(calamp on commit a0200b5), 10 % under the upper limit. The
 calibration's own mismatch spread (2.9 mVpp at 1 sigma with the input swap, 7.8 mVpp
 before it, `make cal-mismatch` on commit 3926dfe) is not in these margins, and a part calibrated near either end of its window should be calibrated
 again after a supply move of more than about 2 %.
@@ -224,7 +227,7 @@ for uhf):
 |---|---|---|
 | pip, build, pytest (81 tests) | | 1.5 min |
 | chain, three corners | 15.3 min alone | about 18 min each, in parallel |
-| calamp, two supply crossings | 10.6 min | about 10 min each, started once the model's runs are done |
+| calamp, two supply crossings and the moved strobe | 10.6 min | about 10 min each, started once the model's runs are done |
 | model, 31 runs a corner | 3.6 min at tt | the first 15 minutes, beside the chains |
 | agree, iip3, uhf, hrr50, startup, lo_absent, lofilt | 4.0, 2.9, 2.9, 1.9, 1.3, 0.6 and 0.2 min | beside the chains |
 | faults (four) | | 2.0 min |
@@ -237,7 +240,10 @@ Longer records are make targets whose results are in doc/review_runs.rst: `make 
 (each block's shortest bench at slow and cold, fast and hot at 1.71 V, and passives against
 transistors), `make cal-mismatch` (30 calibration samples at tt), `make loband`,
 `make atten-corners`, `make chain-crossings`, `make lohd`, `make detref`, `make detkick`,
-`make mixnoise` and `make startup-corners`. `make compression` gives input P1dB and the
+`make mixnoise` and `make startup-corners`. `make strobe-phase` moves the SAR clock over
+one LO period at ss, 1.89 V, -40 C and runs calbuf, the calibration with the SAR's outputs
+through kit buffers at a 10 ps step, for the crossings configuration's rows
+lo_amp_kit_drivers (doc/notes/calibration-kit-drivers.rst). `make compression` gives input P1dB and the
 gain drop under a blocker (doc/notes/compression.rst). `make lobudget`, `make lopoles` and
 `make lolevel` make the LO level budget's records (doc/notes/lo-level-budget.rst).
 `make datasheet` runs the model's sweeps of LO

@@ -86,34 +86,34 @@ worst over the corners, and where the figure comes from. The corners are tt, ss_
 1.71 V, -40 C, resistors and capacitors high) and ff_hot (ff, 1.89 V, 85 C, resistors and
 capacitors low). "Extracted" means that chm_core is simulated from its extracted layout
 (capacitance only) with every other block from its schematic and the SAR in the loop.
-Every figure below comes from `.ci/run` on a clean clone of commit 1c198ec unless its
+Every figure below comes from `.ci/run` on a clean clone of commit a0200b5 unless its
 row names another run.
 
 | Row | Limit | Typical | Worst (corner) | From |
 |---|---|---|---|---|
-| Lowest of HRR3, HRR5, HRR7, calibrated (main_tt, hrr) | at least 30 dB | 58.4 dB | 52.7 dB (ss_cold) | extracted |
-| HRR3 / HRR5 / HRR7, calibrated | | 60.4 / 70.7 / 58.4 dB | 52.7 (ss_cold) / 70.1 (ss_cold) / 55.2 dB (ff_hot) | extracted |
-| Lowest HRR over 30 mismatch samples a corner (hrr_mismatch) | at least 28 dB | | 45.8 dB (ss_cold, sample 10) | model |
-| Conversion gain at the calibrated amplitude (gain) | at least -4 dB | 5.5 dB | 3.2 dB (ff_hot) | extracted |
+| Lowest of HRR3, HRR5, HRR7, calibrated (main_tt, hrr) | at least 30 dB | 58.3 dB | 52.7 dB (ss_cold) | extracted |
+| HRR3 / HRR5 / HRR7, calibrated | | 60.8 / 70.8 / 58.3 dB | 52.7 (ss_cold) / 70.1 (ss_cold) / 55.1 dB (ff_hot) | extracted |
+| Lowest HRR over 30 mismatch samples a corner (hrr_mismatch) | at least 28 dB | | 44.5 dB (ss_cold, sample 16) | model |
+| Conversion gain at the calibrated amplitude (gain) | at least -4 dB | 5.2 dB | 2.7 dB (ff_hot) | extracted |
 | Conversion gain, model, beside the chain's (gain_model) | at least -4 dB | 5.8 dB | 3.1 dB (ff_hot) | model |
-| Calibrated LO amplitude at the gates (lo_amp) | 85 to 115 mVpp | 100.1 mVpp | 94.0 to 102.6 mVpp | extracted |
-| The same at ff, 1.71 V, 85 C and at ss, 1.89 V, -40 C | 85 to 115 mVpp | | 95.4 and 107.7 mVpp | extracted, calibration without RF tones |
+| Calibrated LO amplitude at the gates (lo_amp) | 85 to 115 mVpp | 97.0 mVpp | 94.0 to 97.5 mVpp | extracted |
+| The same at ff, 1.71 V, 85 C and at ss, 1.89 V, -40 C (the latter also with the strobe about 20 degrees after ph0's edge) | 85 to 115 mVpp | | 92.9 and 103.5 mVpp | extracted, calibration without RF tones |
 | DSB NF, 5 MHz IF, 50 ohm source (nf), an estimate from .noise | at most 26 dB | 23.6 dB | | model |
 | Total power, supply and phase inputs (power) | at most 8 mW | 5.42 mW | | extracted |
-| Bias start-up to 5 % of the tail current (startup) | at most 10 us | 6.5 us | 8.2 us (ss_cold) | schematic bias, extracted core |
+| Bias start-up to 5 % of the tail current (startup) | at most 10 us | 6.6 us | 8.4 us (ss_cold) | schematic bias, extracted core |
 | Model against transistors on HRR3 (agree) | at most 3 dB | 1.74 dB | 2.65 dB (ss_cold) | model and extracted |
 | SAR bench failures, unknown outputs after reset (logic) | 0 | 0 | | RTL in Icarus |
 | SAR routed, worst slack at the slow / fast Liberty corner | at least 0 ns | | 1.015 / 0.205 ns (hold) | OpenROAD flow |
 | SAR routed, routing DRC and antenna violations | 0 | 0 | | OpenROAD flow |
 | IIP3 (stretch) | at least 0 dBm | -12.4 dBm | | extracted |
-| HRR3 at 50 mVpp (stretch) | at least 40 dB | at least 60.7 dB at 45.6 mVpp | | extracted |
+| HRR3 at 50 mVpp (stretch) | at least 40 dB | at least 60.6 dB at 45.6 mVpp | | extracted |
 | LO HD3, HD5, HD7 at the gates, codes 0, 32 and 63 (consharm_core) | at most -45 dBc | -47.6 dBc | -45.9 dBc (ff_hot) | extracted core alone |
 
 Before calibration, at the reset code 32, the lowest HRR is 54.5 to 57.8 dB and the gate
 amplitude 47.5 to 81.4 mVpp. The RF roll-off from 205 to 1420 MHz at the quad's source nodes
 is -9.0 to -10.5 dB, and every HRR7 figure includes it. The chain flags any HRR figure that
-lies within 6 dB of its analysis floor (the highest non-tone IF bin below 25 MHz, -78.6 to
--83.3 dBc) as a bound. No calibrated figure of the rows is one. The HRR3 at 50 mVpp is, so it
+lies within 6 dB of its analysis floor (the highest non-tone IF bin below 25 MHz, -78.4 to
+-83.2 dBc) as a bound. No calibrated figure of the rows is one. The HRR3 at 50 mVpp is, so it
 is given as a lower bound.
 
 The model and the chain are compared where the quad's own HRR3 dominates, at 70 MHz with the
@@ -150,16 +150,25 @@ so cal_sat does not detect an absent LO in every part.
 - At a held code the gate amplitude follows the supply in proportion (0.55 % for 10 mV) and
   moves by at most 3.1 % over -40 to 85 C (`make lodrift`, at ss). A part calibrated near either end
   of its window should be calibrated again after a supply move of more than about 2 %.
-- Every corner and crossing calibrates between codes 4 and 23 of 63 at 200 MHz, so the
+- Every corner and crossing calibrates between codes 4 and 24 of 63 at 200 MHz, so the
   code range sits towards its low end, with the least margin at ss_cold and with ff
   transistors and high passives.
+- The SAR clock may take any phase against the LO, and the SAR's outputs may reach their
+  pins through kit buffers. At ss, 1.89 V, -40 C, calamp gives the same code with the clock
+  moved over one LO period in 45 degree steps, and the comparator's inputs carry 0.09 mVpp
+  of LO ripple against 0.21 mV a code. Through kit buffers the level there is 111.5 mVpp
+  (code 4, calbuf at a 10 ps step), against 103.5 mVpp (code 6) with the bridges driving
+  the pins at 50 ps. The balance lies between the two, and one code either way stays inside
+  85 to 115 mVpp (`make strobe-phase`, doc/notes/calibration-kit-drivers.rst).
 - Before the input swap, 30 fixed-seed mismatch samples at tt (`make cal-mismatch`,
   schematic) gave a mean of 104.1 mVpp and a sigma of 7.8 mVpp, with 2 of 30 samples
   outside the 85 to 115 mVpp window. The swap leaves the detectors' own 0.172 mV at 1 sigma
   (offset bench, 30 samples, schematic), against 0.465 mV before. With the swap the same 30
   samples give a mean of 98.8 mVpp and a sigma of 2.9 mVpp, from 92.5 to 102.7 mVpp, codes
   12 to 15, cal_sat low in every one (`make cal-mismatch` on commit 3926dfe, extracted core,
-  other blocks schematic). The 50 and 200 mVpp spreads wait for the modes.
+  other blocks schematic). That run predates the reference's 3 % move (commit a0200b5),
+  which lowers the mean by about 3 % and was not run again. The 50 and 200 mVpp spreads
+  wait for the modes.
 
 The SAR, routed alone by the kit's stock OpenROAD flow on sky130hd (`make flow` on commit
 5e22a8e), has 372 cells (no fill or tap cells counted) in a 4,692 um2 core of a 6,400 um2
