@@ -215,8 +215,10 @@ make test    # what CI runs: builds the SAR, runs pytest, then signoff run, then
 `.ci/run` installs the Python packages (numpy, pytest, gdstk), checks the tools and calls
 `make test`, which runs `signoff run` on signoff/consharm.toml and, beside it, on
 signoff/consharm_core.toml, whose log is printed after the first. The whole of `.ci/run`
-took 23.9 minutes on an 8-core machine on commit 8d4ba63, and 27.2 minutes on commit 1c198ec
-with other simulations beside it. The three corner chains set that
+took 23.9 minutes on an 8-core machine on commit 8d4ba63, 27.2 minutes on commit 1c198ec
+with other simulations beside it, and 34.7 minutes on commit a0200b5 with up to five runs
+of `make strobe-phase` beside it. calamp's third run (the moved strobe) adds about
+10 minutes of one thread. The three corner chains set that
 time, and each one runs at a 20 ps step to 2.96 us. The budget, from that run and from
 single runs at tt on a machine with two or three other simulations beside them (the CI
 column from the run on 1c198ec; commit
