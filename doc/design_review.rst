@@ -444,3 +444,8 @@ runs, by the SAR's testbench and by the benches of the new LO blocks.
      - moderate
      - A 33rd reference load strip lowers the balance 3 %.
      - Row lo_amp_strobe_phase, ``make strobe-phase``.
+   * - L7
+     - The README put a held code's least margin 10 % under 115 mVpp; since the lower reference it is a few percent over 85 mVpp, ff at 1.71 V.
+     - minor (documents)
+     - README names the lower limit.
+     - Chain ff_hot, ``make lodrift``.

@@ -197,8 +197,12 @@ moves by at most 3.1 % over -40 to 85 C, at ss (`make lodrift` on commit 523097f
 core). Calibrated anywhere in
 the specification's range, the amplitude then stays within 85 to 115 mVpp over 1.71 to
 1.89 V and -40 to 85 C, so no new calibration is needed for supply or temperature alone.
-The tightest case is a calibration at ss, 1.89 V, -40 C, which lands at 103.5 mVpp
-(calamp on commit a0200b5), 10 % under the upper limit. The
+The least margin lies at the lower limit, in a part with fast transistors calibrated at
+1.89 V and used at 1.71 V. The chain at ff_hot (ff, 1.89 V, 85 C) calibrates to 97.5 mVpp
+(`.ci/run` on commit a0200b5, extracted core); the proportion above takes that code near
+88 mVpp at 1.71 V, and the drift over temperature at ff (1.5 %) to within a few percent of
+85 mVpp. `make lodrift` was last run on commit 523097f, before the reference tap's 33rd load
+strip (commit a0200b5) lowered every calibrated level about 3 %. The
 calibration's own mismatch spread (2.9 mVpp at 1 sigma with the input swap, 7.8 mVpp
 before it, `make cal-mismatch` on commit 3926dfe) is not in these margins, and a part calibrated near either end of its window should be calibrated
 again after a supply move of more than about 2 %.
